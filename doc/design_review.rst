@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was read against the specification before design work started. Each reading worked concrete
+cases by hand and reported only faults it could show. The table keeps the findings, the fix now in the
+design, and the test or run that covers each. A later reading of the revised plan added the cases at the
+end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - R0 was centred from a textbook VBE slope. At tt and 27 C no R0 code placed an inflection inside
+       the temperature range, and every interval clamped at code 255.
+     - serious
+     - Sizes come from the npn characterisation bench (-1.42 mV/K and 55.1 mV of 1:8 dVBE at 0.875 uA
+       and 27 C). A sweep of the schematic core then put the inflection at 40 C for R0 = 16.15 kohm, so
+       code 128 is 16.15 kohm and the string spans -17 % to +17 %.
+     - ``benches/kit/npn_unit.sp``; the trim bench prints each chosen code and its distance to both
+       ends of the range at every corner and mismatch sample.
+   * - 2
+     - R4 at tap 1024 was too low to reach 1.200 V with the R0 values that place the inflections.
+     - serious
+     - R4 is 129 kohm at tap 1024 and R3 + R4 is 160 kohm.
+     - Trim bench code report (tap codes and their margins).
+   * - 3
+     - An interval change stepped vref by about 7 mV, because the tap acts at once and R0 acts through
+       the core loop.
+     - serious
+     - The controller walks the presented pair one R0 code at a time, with the tap moving by its share,
+       one step every eight clocks.
+     - Controller testbench (walk cases); system bench figures ``largest_step_uv`` and
+       ``peak_excursion_uv``.
+   * - 4
+     - npn collector-substrate leakage at 125 C was in no budget and invisible to a fit from 0, 27 and
+       85 C.
+     - serious
+     - A ring of 28 dummy units with every terminal on node A matches the junction on both sides.
+     - Trim bench at fast_hot. The model agreement row is not built yet and stands in the pending list.
+   * - 5
+     - With vdd up and vddd absent, mismatch decided all 19 code bits.
+     - serious
+     - Each level shifter has a vddd detector that forces its default, and the two bits whose default is
+       high are inverted around their shifters, so the codes rest at (128, 1024).
+     - Start-up bench runs with vddd late and with vddd absent; level shifter block bench.
+   * - 6
+     - Skew between shifter outputs at a major carry (1023 to 1024) briefly selects a far tap.
+     - minor
+     - At least 10 pF of cmim on vref, and the stepped walk of finding 3.
+     - System bench ``peak_excursion_uv``.
+   * - 7
+     - Boundaries 1 to 6 passed the table check, and ``boundary - 2`` wrapped, so the interval toggled
+       every clock. A commit also passed with pairs never written.
+     - minor
+     - table_valid needs all thirteen addresses written since reset and boundaries strictly increasing
+       within codes 24 to 189. The down test is ``temp_code + 2 <= boundary``, computed in nine bits.
+     - Controller testbench cases for unwritten pairs, equal boundaries, boundaries 23 and 190, and
+       boundaries 1 to 6.
+   * - 8
+     - Stitching to the neighbour's rounded level chained rounding errors to the end intervals.
+     - minor
+     - Each stitch targets the previous interval's unrounded level, interpolated between the two taps
+       that bracket it.
+     - ``tests/test_trim.py`` rounding-chain case; trim bench.
+   * - 9
+     - The source resistance of vref was understated.
+     - minor
+     - R4 plus the tree, about 160 kohm, is used in the port table and the datasheet.
+     - PSRR bench figure ``rout_kohm``.
+   * - 10
+     - The offset gain (about 11) and the start-up leakage limit were optimistic.
+     - minor
+     - The op-amp input pair has W*L of 80 um2 and the load 64 um2 (0.6 mV offset sigma). The start-up
+       senses Q2 through one npn unit whose base current is the only DC path into a core node.
+     - Start-up bench figure ``leak_na`` at 125 C.
+   * - 11
+     - The tap step exceeded 100 uV at the bcs resistor corner with 2 um wide units.
+     - minor
+     - Tap units are at least 4 um wide.
+     - Trim bench figure ``max_tap_step_uv`` at every corner.
+   * - 12
+     - The CPU time estimate left out runs.
+     - minor
+     - The cost of a DC point and of each transient is measured and recorded in the README.
+     - README cost table and the CI time in the records.
+   * - 13
+     - The start-up row could pass with the core settled in the false state, because the final value was
+       the last value of the run.
+     - serious
+     - The start-up bench takes its final value from a DC solution with Q1 and Q2 conducting (node sets
+       on A and Q2's node) at the same codes, and reports 1000 us if the end of the run is more than
+       0.1 % away from it.
+     - Start-up bench.
+   * - 14
+     - Start-up was never run with the mismatch that makes the false state a trap (8 mV of tap above A).
+     - serious
+     - The start-up releases only when Q2 carries about a quarter of its normal current, far above the
+       80 nA at which the false state lets go.
+     - Start-up bench figure ``settle_offset_us`` with 8 mV forced in the adverse direction, at -40 and
+       125 C.
+   * - 15
+     - The extracted-core rows (psrr_dc, tc_extracted) can be met by the schematic.
+     - serious
+     - The core is not drawn yet. Every figure names its netlist, and the extracted rows stay in the
+       pending list until an analog configuration of bg_core exists.
+     - Pending list.
+   * - 16
+     - The walk was undefined when both pairs share the R0 code, and a one-code difference gave a large
+       tap jump.
+     - serious
+     - The walk ends only when both codes match. Each step moves R0 by at most one code and the tap by
+       at most ten codes, and the tap goes on alone once R0 has arrived.
+     - Controller testbench cases with equal R0 codes and a one-code difference.

@@ -1,0 +1,2 @@
+set num_threads=1
+set trim_init_folder=read
