@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and its fix. Figures name the run and
+the netlist that showed them.
+
+R0 centred on textbook values
+-----------------------------
+
+*Seen:* the first R0 string, sized from a textbook VBE slope, put no inflection inside -40 to 125 C
+on the schematic core at tt; every interval's R0 code clamped at 255.
+
+*Cause:* VBE of npn13G2 falls by 1.42 mV/K at the leg current (npn characterisation bench,
+``benches/kit/npn_unit.sp``, tt), not 2 mV/K, so the curvature term needs a larger R0.
+
+*Fix:* a sweep of the schematic core with a plain rsil R0 placed the inflection at 40 C for 16.15 kohm.
+The fixed part of R0 is now 13.39 kohm and the string adds 256 steps of 21.56 ohm, so code 128 is
+16.15 kohm and the range spans about -17 % to +17 %.
+
+Cascode bias that could not start
+---------------------------------
+
+*Seen:* with the cascode bias leg itself cascoded, the quick core deck at tt settled with every
+mirror leg off, even with the start-up kick.
+
+*Cause:* the cascode bias voltage came from a leg that needed the cascode bias to conduct, a second
+zero-current state that the start-up circuit does not sense.
+
+*Fix:* the first bias leg (``xmc1`` in the core) has no cascode, and its current sets the cascode bias
+through an NMOS diode pair and a weak PMOS diode.
+
+Current-source tail in the bench load
+-------------------------------------
+
+*Seen:* the first regulator-input load on vref, a PMOS pair with a mirror tail, made the DC operating
+point fail on the whole netlist.
+
+*Cause:* the tail mirror and the pair's own bias formed a loop of high-impedance nodes with no unique
+DC solution at gmin 1e-15.
+
+*Fix:* the bench load (``benches/load.sp``) keeps the NMOS input pair of a regulator error amplifier
+(10 um / 2 um, gate on vref) and feeds it from a 250 kohm resistor tail. The gate load on vref is the
+same.
+
+Dummy transistors gave NaN
+--------------------------
+
+*Seen:* the 28 dummy npn13G2 units with every terminal on node A stopped the operating point with a
+NaN from the temperature limiting function.
+
+*Cause:* with no current, the self-heating network of the model divides by a zero power.
+
+*Fix:* the dummies carry ``selft=0``. They carry no current, so they have no self-heating to model.
+
+Cold operating points of the whole netlist
+------------------------------------------
+
+*Seen:* one operating point of the whole netlist (six leaf blocks, 55,695 circuit equations) takes
+about 50 s of analysis and 15 s of parsing on one thread at tt (``rusage all`` in a plain ``op`` deck):
+675 Newton iterations of dynamic gmin stepping at about 75 ms each. Plain Newton does not converge
+from the zero start within 2000 iterations. An ``op`` after ``alter`` starts cold again. Setting
+``gshunt``, ``selft=0`` on every npn, ``noopiter`` or fewer gmin steps did not shorten it.
+
+*Cause:* not found yet. The 4094 switches of the tap tree and the 2645 rsil units dominate the
+equation count.
+
+*Fix:* not yet. A trim run of about 200 such points costs about three hours, which is why the trim
+rows stand in the pending list. Continuation inside one ``dc`` sweep repeats a returned-to pair within
+2 nV and makes tap-code steps cheap, but R0-code steps restart gmin stepping.
+
+R0-code steps inside one DC sweep
+---------------------------------
+
+*Seen:* a ``dc`` sweep that moved the R0 code bits by B-sources from one code to the next in four
+steps fell into the transient operating point, and with sixteen steps it restarted gmin stepping at
+about half of the R0-code changes.
+
+*Cause:* the level shifter latches flip inside one sweep step, and the R0 tree is inside the core
+loop, so the old solution is no start for the new one.
+
+*Fix:* none in DC. R0-code changes are made with real edges in transients (system bench) or from a
+cold operating point.
