@@ -15,11 +15,11 @@ TRIM_SPICEINIT_DIR ?= $(KIT)
 
 all: build typical
 
-build: kit netlist strings logic cosim
-
 include mk/trim.mk
 include mk/logic.mk
 -include mk/strings.mk
+
+build: kit netlist strings $(LOGIC_RESET_VVP) $(LOGIC_BENCH_VVP) cosim
 
 # KIT HEADERS AND DATA
 kit:
@@ -39,12 +39,20 @@ $(NETLIST): $(foreach cell,$(CELLS),spice/$(cell).spice)
 	cat $^ > $@
 
 # TYPICAL BENCHES AND THEIR TABLE
+# Each bench at tt alone, one after the other. The table of each run is under build/signoff.
+TYPICAL_BENCHES := logic psrr loop startup startup_offset startup_vddd system
+
 typical: build
-	signoff sim signoff/lawseg.toml psrr loop startup trim system --corner tt --samples 0 | tee build/typical.txt
+	@mkdir -p build
+	@rm -f build/typical.txt
+	for bench in $(TYPICAL_BENCHES); do \
+	  signoff sim signoff/lawseg.toml $$bench --corner tt --samples 0 | tee -a build/typical.txt || exit 1; \
+	done
 
 # TESTS
 test: build
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory logic cosim-smoke
 
 signoff: build
 	signoff run signoff/lawseg.toml

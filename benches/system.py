@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -8,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lawseg.ngspice import NgspiceSession, SimulationError  # noqa: E402
-from lawseg.trim import search_tap  # noqa: E402
 from lawseg.trim_bench import build_deck  # noqa: E402
 
 COSIM = ROOT / "build/logic/lawseg_cosim.vvp"
@@ -28,6 +28,32 @@ def environment(name, kind=str):
     return kind(value)
 
 
+def secant_bracket(session, r0_code, temp_c, target_v, guess=1024, span=64):
+    """Two adjacent taps around target_v, found from the slope between two taps and then tap by tap.
+
+    A cold operating point of the whole netlist costs about a minute, so the search uses the
+    string's straight-line tap response rather than bisection.
+    """
+    def vref(tap):
+        return session.vref(r0_code, tap, temp_c)
+
+    start_v, end_v = vref(guess), vref(guess + span)
+    slope = (end_v - start_v) / span
+    if slope <= 0:
+        raise SystemExit(f"system: vref does not rise with the tap code at R0 code {r0_code}")
+    below, below_v = guess, start_v
+    for _ in range(6):
+        below = int(min(max(below + math.floor((target_v - below_v) / slope), 0), 2046))
+        below_v, above_v = vref(below), vref(below + 1)
+        if below_v <= target_v < above_v:
+            return below, below_v, above_v
+        if (below == 0 and target_v < below_v) or (below == 2046 and target_v >= above_v):
+            raise SystemExit(f"system: the tap range ends before {target_v:.3f} V at R0 code {r0_code}")
+        if target_v >= above_v:
+            below, below_v = below + 1, above_v
+    raise SystemExit(f"system: no tap pair brackets {target_v:.3f} V at R0 code {r0_code} after six steps")
+
+
 def level_search(folder, header, netlist, vdd, vddd, temp_c):
     """Taps that give 1.200 V at this temperature and supply, for both pairs of the interval change."""
     deck = build_deck(header, netlist, (ROOT / "benches/trim_fixture.sp").read_text(), "lawseg level search")
@@ -35,11 +61,10 @@ def level_search(folder, header, netlist, vdd, vddd, temp_c):
     with NgspiceSession(deck, vddd, supply=vdd, init_dir=os.environ.get("SPICE_USERINIT_DIR"),
                         log_path=str(folder / "level_search.log")) as session:
         for r0_code in (HOME_R0, NEXT_R0):
-            bracket = search_tap(session, r0_code, temp_c, 1.200)
-            if bracket.clamp:
-                raise SystemExit(f"system: the tap range ends before 1.200 V at R0 code {r0_code}")
-            taps[r0_code] = round(bracket.position)
-            print(f"level search: R0 code {r0_code}, tap {taps[r0_code]}, {bracket.low_v:.6f} to {bracket.high_v:.6f} V")
+            below, below_v, above_v = secant_bracket(session, r0_code, temp_c, 1.200)
+            taps[r0_code] = below if 1.200 - below_v <= above_v - 1.200 else below + 1
+            print(f"level search: R0 code {r0_code}, tap {taps[r0_code]}, {below_v:.6f} to {above_v:.6f} V")
+        print(f"level_search_points = {session.points}")
     return taps
 
 
@@ -111,7 +136,7 @@ def transient_deck(header, netlist, vdd, vddd):
         ".options method=gear reltol=1e-4",
         ".control",
         "save v(vref) i(vsup) i(vlog) " + " ".join(f"v({name}_d)" for name in bits(0, 8, "r") + bits(0, 11, "p") + ["valid"]),
-        f"tran 20n {T_END}",
+        f"tran 100n {T_END}",
         f"meas tran vref_v find v(vref) at={T_END}",
         f"meas tran idd_a avg i(vsup) from={T_END - 10e-6} to={T_END}",
         f"meas tran iddd_a avg i(vlog) from={T_END - 10e-6} to={T_END}",

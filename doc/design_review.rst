@@ -22,13 +22,14 @@ end of the table.
      - Sizes come from the npn characterisation bench (-1.42 mV/K and 55.1 mV of 1:8 dVBE at 0.875 uA
        and 27 C). A sweep of the schematic core then put the inflection at 40 C for R0 = 16.15 kohm, so
        code 128 is 16.15 kohm and the string spans -17 % to +17 %.
-     - ``benches/kit/npn_unit.sp``; the trim bench prints each chosen code and its distance to both
-       ends of the range at every corner and mismatch sample.
+     - ``benches/kit/npn_unit.sp``. The trim bench prints each chosen code and its distance to both
+       ends of the range, but it is not yet run in sign-off (pending list).
    * - 2
      - R4 at tap 1024 was too low to reach 1.200 V with the R0 values that place the inflections.
      - serious
      - R4 is 129 kohm at tap 1024 and R3 + R4 is 160 kohm.
-     - Trim bench code report (tap codes and their margins).
+     - Trim bench code report (tap codes and their margins), not yet run in sign-off; the system
+       bench's level search at 27 C finds 1.200 V at R0 codes 128 and 120 at every corner.
    * - 3
      - An interval change stepped vref by about 7 mV, because the tap acts at once and R0 acts through
        the core loop.
@@ -42,13 +43,15 @@ end of the table.
        85 C.
      - serious
      - A ring of 28 dummy units with every terminal on node A matches the junction on both sides.
-     - Trim bench at fast_hot. The model agreement row is not built yet and stands in the pending list.
+     - Trim bench at fast_hot, not yet run in sign-off. The model agreement row is not built yet. Both
+       stand in the pending list.
    * - 5
      - With vdd up and vddd absent, mismatch decided all 19 code bits.
      - serious
      - Each level shifter has a vddd detector that forces its default, and the two bits whose default is
        high are inverted around their shifters, so the codes rest at (128, 1024).
-     - Start-up bench runs with vddd late and with vddd absent; level shifter block bench.
+     - Bench ``startup_vddd`` (vddd 50 us late, and vddd absent against the DC value of the default
+       pair) at every corner; level shifter block bench.
    * - 6
      - Skew between shifter outputs at a major carry (1023 to 1024) briefly selects a far tap.
      - minor
@@ -83,7 +86,8 @@ end of the table.
      - The tap step exceeded 100 uV at the bcs resistor corner with 2 um wide units.
      - minor
      - Tap units are at least 4 um wide.
-     - Trim bench figure ``max_tap_step_uv`` at every corner.
+     - Tap string block bench (``make blocks``) at the resistor corners; trim bench figure
+       ``max_tap_step_uv`` once the trim runs in sign-off.
    * - 12
      - The CPU time estimate left out runs.
      - minor
@@ -93,23 +97,25 @@ end of the table.
      - The start-up row could pass with the core settled in the false state, because the final value was
        the last value of the run.
      - serious
-     - The start-up bench takes its final value from a DC solution with Q1 and Q2 conducting (node sets
-       on A and Q2's node) at the same codes, and reports 1000 us if the end of the run is more than
-       0.1 % away from it.
-     - Start-up bench.
+     - The start-up benches take the final value from a DC solution at the same codes, started with Q1
+       and Q2 conducting (node sets on A and Q2's node). A final value outside 1.15 to 1.25 V gives
+       1000 us, and the settling time is the last moment the run lies more than 0.1 % from the final
+       value, so a run that ends in the false state reports its full length.
+     - Benches ``startup``, ``startup_offset`` and ``startup_vddd`` at every corner.
    * - 14
      - Start-up was never run with the mismatch that makes the false state a trap (8 mV of tap above A).
      - serious
-     - The start-up releases only when Q2 carries about a quarter of its normal current, far above the
-       80 nA at which the false state lets go.
-     - Start-up bench figure ``settle_offset_us`` with 8 mV forced in the adverse direction, at -40 and
-       125 C.
+     - The start-up releases only when Q2 carries about 0.8 uA, far above the 80 nA at which the false
+       state lets go.
+     - Bench ``startup_offset`` (8 mV at the op-amp input in the adverse direction) at -40 and 125 C at
+       every corner, judged by the project's row ``startup_adverse_offset``.
    * - 15
      - The extracted-core rows (psrr_dc, tc_extracted) can be met by the schematic.
      - serious
-     - The core is not drawn yet. Every figure names its netlist, and the extracted rows stay in the
-       pending list until an analog configuration of bg_core exists.
-     - Pending list.
+     - The core is not drawn yet. Every bench prints the netlist it ran, and the README and the table
+       say schematic. The drawn core with its analog configuration, and the psrr and trim runs on its
+       extracted netlist, stand in the pending list (``core_layout``).
+     - Pending list; not built yet.
    * - 16
      - The walk was undefined when both pairs share the R0 code, and a one-code difference gave a large
        tap jump.

@@ -14,7 +14,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 NGSPICE  ?= ngspice
 
-.PHONY: logic cosim cosim-smoke
+.PHONY: logic logic-bench cosim cosim-smoke
 
 # ICARUS BENCHES
 
@@ -37,6 +37,10 @@ logic: $(LOGIC_RESET_VVP) $(LOGIC_BENCH_VVP)
 	@grep -qx 'reset_test_unknowns = 0' $(LOGIC_BUILD)/tb_reset.log || { echo "logic: reset test saw unknown outputs"; exit 1; }
 	@grep -qx 'failures = 0' $(LOGIC_BUILD)/tb_segment_ctrl.log || { echo "logic: bench failures"; exit 1; }
 	@grep -qx 'reset_unknowns = 0' $(LOGIC_BUILD)/tb_segment_ctrl.log || { echo "logic: bench saw unknown outputs"; exit 1; }
+
+# Sign-off runs the benches in its own folder.
+logic-bench:
+	@$(MAKE) -s --no-print-directory logic LOGIC_BUILD=$(or $(SIGNOFF_DIR),$(LOGIC_BUILD))
 
 # D_COSIM DESIGN
 

@@ -1,0 +1,47 @@
+startup_offset: settling from a 10 us supply ramp with the core's offset forced the adverse way
+.include ../spice/lawseg.spice
+.include load.sp
+.include drive.sp
+
+.param r0code=136 tapcode=1000
+.param ramp=1 offset=8m
+vsup vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+vlog vddd 0 pwl(0 {vddd*(1-ramp)} 10u {vddd})
+xdut vdd vddd 0 vref r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 r0c6 r0c7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 pg pg tapi tap lawseg_split
+xload vref vdd 0 vref_load
+
+* ADVERSE OFFSET
+* The op-amp offset, a leg B 1 % stronger than leg A and the R1/R2 mismatch, all at 3 sigma, are
+* lumped as 8 mV that makes the tap look higher than node A. In the state with Q1 and Q2 off this
+* turns the mirror down, so Q2 must draw about 80 nA before the loop can pull itself up.
+voff tapi tap dc {offset}
+
+.options reltol=1e-4
+.nodeset v(xdut.a)=0.65 v(xdut.e2)=0.6
+.control
+save v(vref) @q.xdut.xstart.xqs.qnpn13g2[ib]
+
+* FINAL VALUE FROM DC, SAME OFFSET
+alterparam ramp=0
+reset
+op
+let final_v = v(vref)
+print final_v
+set final = $&final_v
+
+* RAMP
+alterparam ramp=1
+reset
+tran 50n 120u
+let err = abs(v(vref) - $final)/$final
+let outside = err gt 1e-3
+let settle_us = vecmax(time*outside)*1e6
+let end_v = v(vref)[length(time)-1]
+if $final lt 1.15 or $final gt 1.25
+  echo "startup_offset: the DC solution is not the working state"
+  let settle_us = 1000
+end
+print settle_us end_v
+echo "netlist: schematic (spice/lawseg.spice with estimated wire loads), 8 mV at the op-amp input"
+.endc
+.end

@@ -1,0 +1,57 @@
+startup_vddd: start-up with vddd 50 us late and with vddd absent
+.include ../spice/lawseg.spice
+.include load.sp
+.include drive.sp
+
+* A pair away from the default, so that the shifters' default shows while vddd is missing.
+.param r0code=136 tapcode=1000
+.param ramp=1 tlate=50u vddd_on=1
+vsup vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+vlog vddd 0 pwl(0 {vddd*vddd_on*(1-ramp)} {tlate+1n} {vddd*vddd_on*(1-ramp)} {tlate+10u} {vddd*vddd_on})
+xdut vdd vddd 0 vref r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 r0c6 r0c7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 lawseg
+xload vref vdd 0 vref_load
+
+.options reltol=1e-4
+.nodeset v(xdut.xbody.a)=0.65 v(xdut.xbody.e2)=0.6
+.control
+save v(vref)
+
+* VDDD 50 US LATE
+alterparam ramp=0
+reset
+op
+let final_v = v(vref)
+set final = $&final_v
+alterparam ramp=1
+reset
+tran 50n 170u
+let err = abs(v(vref) - $final)/$final
+let outside = err gt 1e-3
+let settle_late_us = vecmax(time*outside)*1e6
+let end_late_v = v(vref)[length(time)-1]
+print settle_late_us end_late_v
+
+* VDDD ABSENT
+* The codes must rest at the default pair (128, 1024). Its DC value is taken with vddd present and
+* the pair driven, so a shifter that mismatch decides shows as an error.
+alterparam ramp=0
+alterparam r0code=128
+alterparam tapcode=1024
+reset
+op
+let absent_final_v = v(vref)
+set absent_final = $&absent_final_v
+alterparam ramp=1
+alterparam vddd_on=0
+alterparam r0code=136
+alterparam tapcode=1000
+reset
+tran 50n 120u
+let err = abs(v(vref) - $absent_final)/$absent_final
+let outside = err gt 1e-3
+let settle_absent_us = vecmax(time*outside)*1e6
+let end_absent_v = v(vref)[length(time)-1]
+print absent_final_v settle_absent_us end_absent_v
+echo "netlist: schematic (spice/lawseg.spice with estimated wire loads)"
+.endc
+.end
