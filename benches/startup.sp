@@ -36,7 +36,8 @@ let outside = err gt 1e-3
 let last_outside = vecmax(time*outside)
 let settle_us = last_outside*1e6
 let end_v = v(vref)[length(time)-1]
-let leak_na = @q.xdut.xbody.xstart.xqs.qnpn13g2[ib][length(time)-1]*1e9
+let base_a = @q.xdut.xbody.xstart.xqs.qnpn13g2[ib]
+let leak_na = base_a[length(time)-1]*1e9
 
 * A final value outside the untrimmed range is no working state (about 0.67 V with Q1 and Q2 off).
 if $final lt 1.15 or $final gt 1.25

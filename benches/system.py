@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -8,7 +7,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lawseg.ngspice import NgspiceSession, SimulationError  # noqa: E402
 from lawseg.trim_bench import build_deck  # noqa: E402
 
 COSIM = ROOT / "build/logic/lawseg_cosim.vvp"
@@ -28,43 +26,64 @@ def environment(name, kind=str):
     return kind(value)
 
 
-def secant_bracket(session, r0_code, temp_c, target_v, guess=1024, span=64):
-    """Two adjacent taps around target_v, found from the slope between two taps and then tap by tap.
-
-    A cold operating point of the whole netlist costs about a minute, so the search uses the
-    string's straight-line tap response rather than bisection.
-    """
-    def vref(tap):
-        return session.vref(r0_code, tap, temp_c)
-
-    start_v, end_v = vref(guess), vref(guess + span)
-    slope = (end_v - start_v) / span
-    if slope <= 0:
-        raise SystemExit(f"system: vref does not rise with the tap code at R0 code {r0_code}")
-    below, below_v = guess, start_v
-    for _ in range(6):
-        below = int(min(max(below + math.floor((target_v - below_v) / slope), 0), 2046))
-        below_v, above_v = vref(below), vref(below + 1)
-        if below_v <= target_v < above_v:
-            return below, below_v, above_v
-        if (below == 0 and target_v < below_v) or (below == 2046 and target_v >= above_v):
-            raise SystemExit(f"system: the tap range ends before {target_v:.3f} V at R0 code {r0_code}")
-        if target_v >= above_v:
-            below, below_v = below + 1, above_v
-    raise SystemExit(f"system: no tap pair brackets {target_v:.3f} V at R0 code {r0_code} after six steps")
+# LEVEL SEARCH
+# A DC operating point of the whole netlist takes from one minute to far longer, so the level is
+# found in one transient. vref is proportional to R4 at the chosen tap, whatever the R0 code, so one
+# tap step measured at the home pair gives the tap of 1.200 V for both pairs.
+SEARCH_TAPS = (1024, 1152)
+SEARCH_STATES = ((HOME_R0, SEARCH_TAPS[0], 50e-6), (HOME_R0, SEARCH_TAPS[1], 20e-6), (NEXT_R0, SEARCH_TAPS[0], 30e-6))
+EDGE = 20e-9
 
 
-def level_search(folder, header, netlist, vdd, vddd, temp_c):
-    """Taps that give 1.200 V at this temperature and supply, for both pairs of the interval change."""
-    deck = build_deck(header, netlist, (ROOT / "benches/trim_fixture.sp").read_text(), "lawseg level search")
+def search_deck(header, netlist, vdd, vddd):
+    fixture = (ROOT / "benches/trim_fixture.sp").read_text().splitlines()
+    lines = [line for line in fixture if not line.startswith(("vr0_", "vtap_", "vsup", "vlog", ".nodeset"))]
+    lines = build_deck(header, netlist, "\n".join(lines), "lawseg level search").splitlines()
+    lines += [f"vsup vdd 0 pwl(0 0 10u {vdd})", f"vlog vddd 0 pwl(0 0 10u {vddd})"]
+    for prefix, count, field in (("r0", 8, 0), ("tap", 11, 1)):
+        for bit in range(count):
+            points, time = [], 0.0
+            for index, state in enumerate(SEARCH_STATES):
+                level = vddd * ((state[field] >> bit) & 1)
+                points.append(f"{time + (EDGE if index else 0):.9g} {level}")
+                time += state[2]
+                points.append(f"{time:.9g} {level}")
+            lines.append(f"v{prefix}_{bit} {prefix}d{bit} 0 pwl({' '.join(points)})")
+    ends, time = [], 0.0
+    for state in SEARCH_STATES:
+        time += state[2]
+        ends.append(time)
+    lines += [".options method=gear reltol=1e-4", ".control", "save v(vref)", f"tran 100n {ends[-1]:.9g}"]
+    for index, end in enumerate(ends):
+        lines.append(f"meas tran level_{index} avg v(vref) from={end - 2e-6:.9g} to={end:.9g}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def level_search(folder, header, netlist, vdd, vddd):
+    """Taps that give 1.200 V at the bench's temperature and supply, for both pairs of the interval change."""
+    (folder / "level_search.sp").write_text(search_deck(header, netlist, vdd, vddd))
+    done = subprocess.run(["ngspice", "-b", "level_search.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "level_search.log").write_text(done.stdout + done.stderr)
+    levels = {}
+    for line in done.stdout.split("\n"):
+        words = line.split()
+        if len(words) >= 3 and words[0].startswith("level_") and words[1] == "=":
+            levels[int(words[0][6:])] = float(words[2])
+    if done.returncode != 0 or sorted(levels) != [0, 1, 2]:
+        raise SystemExit(f"system: the level search failed, see {folder / 'level_search.log'}")
+    home, stepped, other = levels[0], levels[1], levels[2]
+    gain = (stepped / home - 1) / (SEARCH_TAPS[1] - SEARCH_TAPS[0])
+    if not gain > 0:
+        raise SystemExit(f"system: vref does not rise with the tap code ({home:.6f} V to {stepped:.6f} V)")
     taps = {}
-    with NgspiceSession(deck, vddd, supply=vdd, init_dir=os.environ.get("SPICE_USERINIT_DIR"),
-                        log_path=str(folder / "level_search.log")) as session:
-        for r0_code in (HOME_R0, NEXT_R0):
-            below, below_v, above_v = secant_bracket(session, r0_code, temp_c, 1.200)
-            taps[r0_code] = below if 1.200 - below_v <= above_v - 1.200 else below + 1
-            print(f"level search: R0 code {r0_code}, tap {taps[r0_code]}, {below_v:.6f} to {above_v:.6f} V")
-        print(f"level_search_points = {session.points}")
+    for r0_code, volts in ((HOME_R0, home), (NEXT_R0, other)):
+        tap = round(SEARCH_TAPS[0] + (1.200 / volts - 1) / gain)
+        if not 0 <= tap <= 2047:
+            raise SystemExit(f"system: the tap range ends before 1.200 V at R0 code {r0_code}")
+        taps[r0_code] = tap
+        print(f"level search: R0 code {r0_code}, {volts:.6f} V at tap {SEARCH_TAPS[0]}, tap {tap} for 1.200 V")
+    print(f"search_gain_ppm = {gain * 1e6:.4f}")
     return taps
 
 
@@ -190,13 +209,10 @@ def main():
     parser.parse_args()
     folder = Path(environment("DIR"))
     header, netlist = environment("HEADER"), environment("NETLIST")
-    vdd, vddd, temp_c = environment("VDD", float), environment("VDDD", float), environment("TEMP", float)
+    vdd, vddd = environment("VDD", float), environment("VDDD", float)
     if not COSIM.is_file():
         raise SystemExit(f"system: {COSIM} is missing; run make cosim")
-    try:
-        taps = level_search(folder, header, netlist, vdd, vddd, temp_c)
-    except SimulationError as error:
-        raise SystemExit(f"system: level search failed: {error}")
+    taps = level_search(folder, header, netlist, vdd, vddd)
     (folder / "table.hex").write_text("\n".join(f"{word:05x}" for word in table_words(taps)) + "\n")
     link = folder / "lawseg_cosim.vvp"
     link.unlink(missing_ok=True)

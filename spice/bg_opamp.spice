@@ -21,4 +21,11 @@ xm7 out pb vdd vdd sg13_hv_pmos w=9u l=4u ; current-source load, 4.6 uA
 * MILLER COMPENSATION
 xcc oz o1 cap_cmim w=36.5u l=36.5u ; 2 pF
 xrz out oz vss rppd w=0.5u l=50u ; about 27 kohm near 1/gm6, moves the right-half-plane zero out
+* ESTIMATED WIRE LOADS
+xw_pb pb vss cparasitic c=2f
+xw_tail tail vss cparasitic c=2f
+xw_o1b o1b vss cparasitic c=2f
+xw_o1 o1 vss cparasitic c=2f
+xw_oz oz vss cparasitic c=2f
+
 .ends bg_opamp

@@ -21,4 +21,10 @@ xmd6 d5 vdd vss vss sg13_hv_nmos w=0.3u l=40u
 xmip kick run vdd vdd sg13_hv_pmos w=0.5u l=1u
 xmin kick run vss vss sg13_hv_nmos w=0.5u l=1u
 xmk pg kick vss vss sg13_hv_nmos w=0.5u l=4u ; pulls the mirror gates down while Q2 is off
+* ESTIMATED WIRE LOADS
+xw_qc qc vss cparasitic c=2f
+xw_pa pa vss cparasitic c=2f
+xw_run run vss cparasitic c=2f
+xw_kick kick vss cparasitic c=2f
+
 .ends bg_startup

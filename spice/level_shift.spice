@@ -48,4 +48,20 @@ xb2p ob2 ob1 vdd vdd sg13_hv_pmos w=2u l=0.4u       ; as xo2p
 xb3n outb ob2 vss vss sg13_hv_nmos w=4u l=0.45u     ; as xo3n
 xb3p outb ob2 vdd vdd sg13_hv_pmos w=8u l=0.4u      ; as xo3p
 
+* ESTIMATED WIRE LOADS
+* Every inner node gets 2 fF of wiring. Without it the detector and latch loops hold nodes with no
+* capacitance, and a supply-ramp transient stops at the trip point with 'timestep too small'.
+xw_inb inb vss cparasitic c=2f
+xw_inbuf inbuf vss cparasitic c=2f
+xw_lat lat vss cparasitic c=2f
+xw_latb latb vss cparasitic c=2f
+xw_det det vss cparasitic c=2f
+xw_mid mid vss cparasitic c=2f
+xw_ok ok vss cparasitic c=2f
+xw_force force vss cparasitic c=2f
+xw_o1 o1 vss cparasitic c=2f
+xw_o2 o2 vss cparasitic c=2f
+xw_ob1 ob1 vss cparasitic c=2f
+xw_ob2 ob2 vss cparasitic c=2f
+
 .ends level_shift
