@@ -59,7 +59,9 @@ Cold operating points of the whole netlist
 about 50 s of analysis and 15 s of parsing on one thread at tt (``rusage all`` in a plain ``op`` deck):
 675 Newton iterations of dynamic gmin stepping at about 75 ms each. Plain Newton does not converge
 from the zero start within 2000 iterations. An ``op`` after ``alter`` starts cold again. Setting
-``gshunt``, ``selft=0`` on every npn, ``noopiter`` or fewer gmin steps did not shorten it.
+``gshunt``, ``selft=0`` on every npn, ``noopiter`` or fewer gmin steps did not shorten it. At -40 C
+(slow_cold) no operating point of the whole netlist finished within 30 minutes, with or without
+``gshunt=1e-12``, and inside a libngspice session one point at tt once took over 25 minutes.
 
 *Cause:* not found yet. The 4094 switches of the tap tree and the 2645 rsil units dominate the
 equation count.
@@ -80,3 +82,30 @@ loop, so the old solution is no start for the new one.
 
 *Fix:* none in DC. R0-code changes are made with real edges in transients (system bench) or from a
 cold operating point.
+
+Self-heating turned off in the conducting npn units
+---------------------------------------------------
+
+*Seen:* with ``selft=0`` on Q1, Q2 and the start-up sense unit, a tap-code step in a transient at tt
+and 27 C stopped 40 ns after the edge with 'timestep too small' in the sense unit, with 20 ns and with
+100 ns edges. With the kit's default self-heating the same deck passed the step.
+
+*Cause:* not found. With ``selft=0`` the model's thermal resistance is zero while its thermal node
+stays in the circuit.
+
+*Fix:* only the 28 dummy units, which carry no current, keep ``selft=0``.
+
+Supply-ramp transient at 125 C
+------------------------------
+
+*Seen:* the start-up bench at tt and 125 C stops at 5.2 us of the 10 us ramp (vdd 1.71 V, vddd
+0.62 V) with 'timestep too small', on node A's cascode node or on an npn. At 27 C the same ramp
+passes. Gear with reltol 1e-4, ``maxord=1``, ``itl4=100``, ``gmin=1e-10``, ``rshunt=1e12`` and a
+20 ns step limit all stopped at the same time.
+
+*Cause:* not found yet. The detector of every level shifter trips near vddd = 0.6 V at the same
+moment. With 2 fF of wiring on each inner node of the level shifter the deck once passed, but not
+with the final netlist.
+
+*Fix:* 2 fF of estimated wiring is now on every inner node of the level shifter, the core mirror, the
+op-amp and the start-up. The 125 C ramp is still open and stands in the pending list.

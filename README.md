@@ -40,7 +40,20 @@ estimated wire loads of spice/lawseg.spice) and names the run that made it. Noth
 extracted, and the model does not exist yet. The whole sign-off table of the last CI run is in
 build/signoff/lawseg/ after `.ci/run`.
 
-RESULTS_TABLE
+| Figure | Limit | Value | Run and netlist |
+|---|---|---|---|
+| DC PSRR (psrr_dc_db) | at least 50 dB | 91.2 dB | `signoff sim ... psrr --corner tt`, schematic |
+| PSRR at 10 kHz (psrr_10k_db, stretch) | at least 40 dB | 22.8 dB, missed | the same run |
+| Output resistance (rout_kohm) | | 183 kohm | the same run |
+| Phase margin (pm_deg) | at least 50 deg | 88.0 deg, unity gain at 648 kHz | `signoff sim ... loop --corner tt`, schematic |
+| vref at (128, 1024), 27 C, 3.3 V | | 1.21279 V | level-search transient at tt, schematic |
+| vref at (136, 1000), 125 C, DC | | 1.19953 V | start-up bench final value at tt, schematic |
+| vref at (136, 1000), 27 C, DC | | 1.20445 V | the same bench at 27 C |
+| Start-up, system, trim | | see the pending list | |
+
+The figures of the sign-off run itself (all corners) are in the CI log and in
+build/signoff/lawseg/spec/table.md. These tt figures were made before 2 fF of estimated wiring was
+added on the inner nodes of the core, op-amp, start-up and level shifters.
 
 Rows that are not met or not run stand in signoff/pending with their reasons.
 
@@ -69,4 +82,15 @@ and prints signoff/pending.
 
 ## CPU cost
 
-CPU_TABLE
+| Run | CPU time (one thread) | Source |
+|---|---|---|
+| One DC operating point of the whole netlist, tt, 27 C | 50 s of analysis and 15 s of parsing (55,695 equations, 675 iterations) | `op` with `rusage all`, schematic |
+| One further point of a DC sweep | about 70 iterations, 5 s | `dc` sweep of tap codes, tt |
+| One DC operating point at -40 C (slow_cold) | not finished after 30 minutes | psrr and loop benches at slow_cold |
+| Transient | about 0.27 s a time point | 100 us with five code steps, 3754 points, 1032 s |
+| psrr bench, tt | 5.0 min | `signoff sim` |
+| loop bench, tt | 5.3 min | `signoff sim` |
+| Start-up ramp at 125 C to its stop at 5.2 us | 4 to 7 min | start-up deck, tt |
+| Level-search transient (100 us) | about 10 min | system bench, tt |
+| One trim run | not run; about 250 points of 50 to 65 s, so about four hours | estimate from the points that the procedure needs |
+| Whole CI | CI_MINUTES | `.ci/run` on a clean clone |
