@@ -37,7 +37,9 @@ let err = abs(v(vref) - $final)/$final
 let outside = err gt 1e-3
 let settle_us = vecmax(time*outside)*1e6
 let end_v = v(vref)[length(time)-1]
-if $final lt 1.15 or $final gt 1.25
+* The 8 mV moves the working point by about 90 mV (op-amp offset gain about 11), while the state
+* with Q1 and Q2 off gives about 0.67 V.
+if $final lt 1.05 or $final gt 1.35
   echo "startup_offset: the DC solution is not the working state"
   let settle_us = 1000
 end

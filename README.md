@@ -42,18 +42,19 @@ build/signoff/lawseg/ after `.ci/run`.
 
 | Figure | Limit | Value | Run and netlist |
 |---|---|---|---|
-| DC PSRR (psrr_dc_db) | at least 50 dB | 91.2 dB | `signoff sim ... psrr --corner tt`, schematic |
-| PSRR at 10 kHz (psrr_10k_db, stretch) | at least 40 dB | 22.8 dB, missed | the same run |
-| Output resistance (rout_kohm) | | 183 kohm | the same run |
-| Phase margin (pm_deg) | at least 50 deg | 88.0 deg, unity gain at 648 kHz | `signoff sim ... loop --corner tt`, schematic |
-| vref at (128, 1024), 27 C, 3.3 V | | 1.21279 V | level-search transient at tt, schematic |
-| vref at (136, 1000), 125 C, DC | | 1.19953 V | start-up bench final value at tt, schematic |
-| vref at (136, 1000), 27 C, DC | | 1.20445 V | the same bench at 27 C |
+| DC PSRR (psrr_dc_db) | at least 50 dB | 91.2 dB at tt, 88.9 dB at fast_hot; slow_cold timed out | CI sign-off run, schematic |
+| PSRR at 10 kHz (psrr_10k_db, stretch) | at least 40 dB | 22.8 dB at tt, 21.6 dB at fast_hot, missed | the same run |
+| Output resistance (rout_kohm) | | 183 kohm at tt, 206 kohm at fast_hot | the same run |
+| Phase margin (pm_deg) | at least 50 deg | 88.0 deg at tt (unity gain at 647 kHz), 87.6 deg at fast_hot (512 kHz); slow_cold timed out | CI sign-off run, schematic |
+| vref at (128, 1024), 27 C, 3.3 V | | 1.21270 V | system bench's level-search transient at tt, CI sign-off run, schematic |
+| vref at (136, 1000), 125 C, DC | | 1.19946 V (tt), 1.20663 V (slow_cold), 1.19583 V (fast_hot) | start-up bench final value, CI sign-off run, schematic |
+| vref at (136, 1000), 125 C, DC, 8 mV adverse offset | | 1.11468 V (tt) | startup_offset bench final value, CI sign-off run |
+| Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | CI sign-off run, Icarus |
 | Start-up, system, trim | | see the pending list | |
 
-The figures of the sign-off run itself (all corners) are in the CI log and in
-build/signoff/lawseg/spec/table.md. These tt figures were made before 2 fF of estimated wiring was
-added on the inner nodes of the core, op-amp, start-up and level shifters.
+The sign-off run's own table (all corners) is in build/signoff/lawseg/ after `.ci/run`, and each
+run's printed figures are in its run.log there. The start-up, system and trim rows are not met, for
+the reasons in the pending list.
 
 Rows that are not met or not run stand in signoff/pending with their reasons.
 
@@ -89,8 +90,9 @@ and prints signoff/pending.
 | One DC operating point at -40 C (slow_cold) | not finished after 30 minutes | psrr and loop benches at slow_cold |
 | Transient | about 0.27 s a time point | 100 us with five code steps, 3754 points, 1032 s |
 | psrr bench, tt | 5.0 min | `signoff sim` |
+| Start-up bench at -40 C | not finished after 30 minutes (DC operating point) | CI sign-off run |
 | loop bench, tt | 5.3 min | `signoff sim` |
 | Start-up ramp at 125 C to its stop at 5.2 us | 4 to 7 min | start-up deck, tt |
 | Level-search transient (100 us) | about 10 min | system bench, tt |
 | One trim run | not run; about 250 points of 50 to 65 s, so about four hours | estimate from the points that the procedure needs |
-| Whole CI | CI_MINUTES | `.ci/run` on a clean clone |
+| Whole CI | 64.5 min on 8 cores (410 CPU-minutes), 9 runs ended by the 30-minute time-out | `.ci/run` on a clean clone |
