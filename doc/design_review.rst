@@ -28,16 +28,16 @@ end of the table.
      - R4 at tap 1024 was too low to reach 1.200 V with the R0 values that place the inflections.
      - serious
      - R4 is 129 kohm at tap 1024 and R3 + R4 is 160 kohm.
-     - Trim bench code report (tap codes and their margins), not yet run in sign-off; the system
-       bench's level search at 27 C finds 1.200 V at R0 codes 128 and 120 at every corner.
+     - Trim bench code report (tap codes and their margins), not yet run in sign-off. The system
+       bench's level search gives 1.21270 V at (128, 1024) at tt and 27 C before its transient stops.
    * - 3
      - An interval change stepped vref by about 7 mV, because the tap acts at once and R0 acts through
        the core loop.
      - serious
      - The controller walks the presented pair one R0 code at a time, with the tap moving by its share,
        one step every eight clocks.
-     - Controller testbench (walk cases); system bench figures ``largest_step_uv`` and
-       ``peak_excursion_uv``.
+     - Controller testbench (walk cases). The system bench figures ``largest_step_uv`` and
+       ``peak_excursion_uv`` are not measured yet, because its transient stops (pending list).
    * - 4
      - npn collector-substrate leakage at 125 C was in no budget and invisible to a fit from 0, 27 and
        85 C.
@@ -56,7 +56,7 @@ end of the table.
      - Skew between shifter outputs at a major carry (1023 to 1024) briefly selects a far tap.
      - minor
      - At least 10 pF of cmim on vref, and the stepped walk of finding 3.
-     - System bench ``peak_excursion_uv``.
+     - System bench ``peak_excursion_uv``, not measured yet (pending list).
    * - 7
      - Boundaries 1 to 6 passed the table check, and ``boundary - 2`` wrapped, so the interval toggled
        every clock. A commit also passed with pairs never written.
@@ -81,7 +81,8 @@ end of the table.
      - minor
      - The op-amp input pair has W*L of 80 um2 and the load 64 um2 (0.6 mV offset sigma). The start-up
        senses Q2 through one npn unit whose base current is the only DC path into a core node.
-     - Start-up bench figure ``leak_na`` at 125 C.
+     - Start-up bench figure ``leak_na`` at 125 C, not measured yet because the ramp transient stops
+       (pending list).
    * - 11
      - The tap step exceeded 100 uV at the bcs resistor corner with 2 um wide units.
      - minor
