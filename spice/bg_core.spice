@@ -363,8 +363,8 @@ xr0_12 r0_11 r0_12 vss rsil w=2u l=253.7u
 xr0_13 r0_12 r0_13 vss rsil w=2u l=253.7u
 xr0_14 r0_13 e2 vss rsil w=2u l=253.7u
 * ESTIMATED WIRE LOADS
-* 2 fF of wiring on every inner node of the mirror, amplifier and start-up loops. Nodes with no
-* capacitance let a supply-ramp transient stop with 'timestep too small' when the loops regenerate.
+* 2 fF of wiring on every inner node of the mirror, amplifier and start-up loops, so that no node of
+* a regenerating loop is left without capacitance in a supply-ramp transient.
 xw_na na vss cparasitic c=2f
 xw_pcas pcas vss cparasitic c=2f
 xw_nb nb vss cparasitic c=2f

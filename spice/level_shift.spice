@@ -49,8 +49,8 @@ xb3n outb ob2 vss vss sg13_hv_nmos w=4u l=0.45u     ; as xo3n
 xb3p outb ob2 vdd vdd sg13_hv_pmos w=8u l=0.4u      ; as xo3p
 
 * ESTIMATED WIRE LOADS
-* Every inner node gets 2 fF of wiring. Without it the detector and latch loops hold nodes with no
-* capacitance, and a supply-ramp transient stops at the trip point with 'timestep too small'.
+* Every inner node gets 2 fF of wiring, so that no node of the detector and latch loops is left
+* without capacitance when they trip during a supply ramp.
 xw_inb inb vss cparasitic c=2f
 xw_inbuf inbuf vss cparasitic c=2f
 xw_lat lat vss cparasitic c=2f
