@@ -11,15 +11,21 @@ TRIM_NETLIST ?= $(NETLIST)
 TRIM_FIXTURE ?= benches/trim_fixture.sp
 TRIM_SPICEINIT_DIR ?= $(KIT)
 
-.PHONY: all build kit kitdata netlist typical test signoff clean
+.PHONY: all deps build kit kitdata netlist typical test signoff clean
 
-all: build typical
+all: deps build typical
 
 include mk/trim.mk
 include mk/logic.mk
 -include mk/strings.mk
 
 build: kit netlist strings $(LOGIC_RESET_VVP) $(LOGIC_BENCH_VVP) cosim
+
+# PYTHON PACKAGES
+# Installed into the interpreter that runs the benches, so a fresh machine needs no set-up of its own.
+deps:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check "pytest>=7"
 
 # KIT HEADERS AND DATA
 kit:
@@ -50,7 +56,7 @@ typical: build
 	done
 
 # TESTS
-test: build
+test: deps build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic cosim-smoke
 

@@ -9,7 +9,8 @@ xdut vdd vddd 0 vref r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 r0c6 r0c7 tc0 tc1 tc2 tc3 tc4
 xload vref vdd 0 vref_load
 iout 0 vref dc 0 ac 0
 .nodeset v(xdut.xbody.a)=0.65 v(xdut.xbody.e2)=0.6
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+* Default tolerances: with KLU the tighter ones broke the op, and psrr_dc, psrr_10k and rout
+* did not move in any printed digit between the two.
 .control
 save v(vref)
 op

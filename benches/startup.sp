@@ -11,7 +11,7 @@ vlog vddd 0 pwl(0 {vddd*(1-ramp)} 10u {vddd})
 xdut vdd vddd 0 vref r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 r0c6 r0c7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 lawseg
 xload vref vdd 0 vref_load
 
-* Gear with reltol 1e-4, as the kit's MOS models need in transients.
+* reltol 1e-4: the default sets the time-step error near the 1.2 mV settling band; tighter broke the op.
 .options reltol=1e-4
 .nodeset v(xdut.xbody.a)=0.65 v(xdut.xbody.e2)=0.6
 .control

@@ -16,6 +16,7 @@ xload vref vdd 0 vref_load
 * turns the mirror down, so Q2 must draw about 80 nA before the loop can pull itself up.
 voff tapi tap dc {offset}
 
+* reltol 1e-4: the default sets the time-step error near the 1.2 mV settling band; tighter broke the op.
 .options reltol=1e-4
 .nodeset v(xdut.a)=0.65 v(xdut.e2)=0.6
 .control

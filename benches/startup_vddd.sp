@@ -11,6 +11,7 @@ vlog vddd 0 pwl(0 {vddd*vddd_on*(1-ramp)} {tlate+1n} {vddd*vddd_on*(1-ramp)} {tl
 xdut vdd vddd 0 vref r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 r0c6 r0c7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 lawseg
 xload vref vdd 0 vref_load
 
+* reltol 1e-4: the default sets the time-step error near the 1.2 mV settling band; tighter broke the op.
 .options reltol=1e-4
 .nodeset v(xdut.xbody.a)=0.65 v(xdut.xbody.e2)=0.6
 .control
@@ -21,6 +22,7 @@ alterparam ramp=0
 reset
 op
 let final_v = v(vref)
+print final_v
 set final = $&final_v
 alterparam ramp=1
 reset
@@ -40,6 +42,7 @@ alterparam tapcode=1024
 reset
 op
 let absent_final_v = v(vref)
+print absent_final_v
 set absent_final = $&absent_final_v
 alterparam ramp=1
 alterparam vddd_on=0
@@ -51,7 +54,7 @@ let err = abs(v(vref) - $absent_final)/$absent_final
 let outside = err gt 1e-3
 let settle_absent_us = vecmax(time*outside)*1e6
 let end_absent_v = v(vref)[length(time)-1]
-print absent_final_v settle_absent_us end_absent_v
+print settle_absent_us end_absent_v
 echo "netlist: schematic (spice/lawseg.spice with estimated wire loads)"
 .endc
 .end

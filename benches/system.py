@@ -53,6 +53,7 @@ def search_deck(header, netlist, vdd, vddd):
     for state in SEARCH_STATES:
         time += state[2]
         ends.append(time)
+    # reltol 1e-4 keeps the time-step error well below the level steps that the search reads.
     lines += [".options method=gear reltol=1e-4", ".control", "save v(vref)", f"tran 100n {ends[-1]:.9g}"]
     for index, end in enumerate(ends):
         lines.append(f"meas tran level_{index} avg v(vref) from={end - 2e-6:.9g} to={end:.9g}")

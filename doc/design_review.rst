@@ -124,3 +124,22 @@ end of the table.
      - The walk ends only when both codes match. Each step moves R0 by at most one code and the tap by
        at most ten codes, and the tap goes on alone once R0 has arrived.
      - Controller testbench cases with equal R0 codes and a one-code difference.
+   * - 17
+     - Sign-off had no bound on its run time. Every bench but system kept the default of 30 minutes a
+       run and system had 90, so the 25 runs could take 930 CPU-minutes (116 minutes on 8 cores), and
+       three CI runs of the netlist work passed CI's 120 minutes.
+     - serious
+     - Every run solves with KLU (``method=gear klu`` in the [spice] options), which let psrr and loop
+       finish at slow_cold in under 2 minutes, and every bench has a ``minutes`` bound near three
+       times its slowest measured run. The worst case is 286 CPU-minutes, 36 minutes on 8 cores.
+     - The CI budget script's worst case and measured sign-off minutes, in the README cost table, and
+       the CI run's closing time.
+   * - 18
+     - Default tolerances in every deck would blur the 0.1 % settling figures, while the tight ones of
+       the psrr deck broke its operating point under KLU.
+     - serious
+     - psrr and loop run at ngspice's default tolerances (psrr_dc, psrr_10k and rout did not move in
+       any printed digit). The start-up decks and the system deck keep reltol=1e-4, because their
+       rows judge a 1.2 mV settling band.
+     - Each deck's options line. The trim session's own tolerances are not changed yet, because the
+       trim bench is not in sign-off (pending list).

@@ -109,3 +109,36 @@ with the final netlist.
 
 *Fix:* 2 fF of estimated wiring is now on every inner node of the level shifter, the core mirror, the
 op-amp and the start-up. The 125 C ramp is still open and stands in the pending list.
+
+CI runs past their 120 minutes
+------------------------------
+
+*Seen:* three CI runs of the netlist work (on top of commit e341a79) did not end within CI's 120
+minutes, so none of that work landed. The last of them, on a clean clone of commit aea1ebb, took
+136.8 minutes and 1,010 CPU-minutes on 8 cores. On commit 8f1ce2c the CI run took 64.5 minutes, and
+nine of its bench runs (every -40 C run and the slow_cold psrr and loop runs) ended only at
+sign-off's default bound of 30 minutes a run.
+
+*Cause:* every bench but system kept that default bound, and system had 90 minutes, so the 25 bench
+runs could take 930 CPU-minutes (116 minutes on 8 cores), and a run that hung cost its whole bound.
+The decks solved without KLU, and the psrr deck asked for reltol 1e-6, vntol 1e-9 and abstol 1e-15:
+5.3 minutes at tt without KLU, 1.5 minutes with KLU and the default tolerances, the same psrr_dc,
+psrr_10k and rout to every printed digit. With KLU and the tight tolerances its operating point
+failed.
+
+*Fix:* ``method=gear klu`` in the configuration's [spice] options, so every run solves with KLU, the
+psrr deck at ngspice's default tolerances, and a ``minutes`` bound on every bench near three times
+its slowest measured run. The worst case, every run reaching its bound, is now far inside 90 minutes
+on 8 cores (README cost table). Work lands in steps, each with a green CI run.
+
+startup_vddd figures lost after the last transient
+--------------------------------------------------
+
+*Seen:* once its runs solved with KLU, the startup_vddd bench at tt and fast_hot ran both ramps to
+their end and still gave no figure: "vector absent_final_v is not available" (`signoff sim`, tt).
+
+*Cause:* the deck printed the DC final value, a vector of the operating point's plot, after the
+transient had made its own plot current.
+
+*Fix:* each final value is printed right after its operating point. The rows then read 64.8 and
+19.2 us at tt and 65.1 and 27.5 us at fast_hot.

@@ -37,19 +37,21 @@ controller presents the pair of the interval that the chip's temperature code po
 
 Every figure below comes from the schematic netlist (the six leaf blocks of spice/ with the
 estimated wire loads of spice/lawseg.spice) and names the run that made it. Nothing here is
-extracted, and the model does not exist yet. The whole sign-off table of the last CI run is in
-build/signoff/lawseg/ after `.ci/run`.
+extracted, and the model does not exist yet. Every run solves with KLU (the [spice] options of
+signoff/lawseg.toml).
 
 | Figure | Limit | Value | Run and netlist |
 |---|---|---|---|
-| DC PSRR (psrr_dc_db) | at least 50 dB | 91.2 dB at tt, 88.9 dB at fast_hot; slow_cold timed out | CI sign-off run, schematic |
-| PSRR at 10 kHz (psrr_10k_db, stretch) | at least 40 dB | 22.8 dB at tt, 21.6 dB at fast_hot, missed | the same run |
-| Output resistance (rout_kohm) | | 183 kohm at tt, 206 kohm at fast_hot | the same run |
-| Phase margin (pm_deg) | at least 50 deg | 88.0 deg at tt (unity gain at 647 kHz), 87.6 deg at fast_hot (512 kHz); slow_cold timed out | CI sign-off run, schematic |
-| vref at (128, 1024), 27 C, 3.3 V | | 1.21270 V | system bench's level-search transient at tt, CI sign-off run, schematic |
-| vref at (136, 1000), 125 C, DC | | 1.19946 V (tt), 1.20663 V (slow_cold), 1.19583 V (fast_hot) | start-up bench final value, CI sign-off run, schematic |
-| vref at (136, 1000), 125 C, DC, 8 mV adverse offset | | 1.11468 V (tt) | startup_offset bench final value, CI sign-off run |
-| Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | CI sign-off run, Icarus |
+| DC PSRR (psrr_dc_db) | at least 50 dB | 91.2 dB at tt, 91.1 dB at slow_cold, 88.9 dB at fast_hot | `signoff sim` of the psrr bench, schematic |
+| PSRR at 10 kHz (psrr_10k_db, stretch) | at least 40 dB | 22.8, 23.6 and 21.6 dB, missed | the same runs |
+| Output resistance (rout_kohm) | | 183, 172 and 206 kohm | the same runs |
+| Phase margin (pm_deg) | at least 50 deg | 88.0 deg at tt (unity gain at 647 kHz), 91.4 deg at slow_cold (762 kHz), 87.6 deg at fast_hot (512 kHz) | `signoff sim` of the loop bench, schematic |
+| DC loop gain (dc_gain_db) | | 106.0, 108.1 and 99.5 dB | the same runs |
+| vddd 50 us late (settle_late_us) | at most 160 us | 64.8 us at tt, 65.1 us at fast_hot; no value at slow_cold | `signoff sim` of the startup_vddd bench, schematic |
+| vddd absent (settle_absent_us) | at most 100 us | 19.2 us at tt, 27.5 us at fast_hot; no value at slow_cold | the same runs |
+| vref at (128, 1024), 27 C, 3.3 V | | 1.21270 V | system bench's level-search transient at tt, `signoff sim`, schematic |
+| vref at (136, 1000), DC | | 1.20335 V (tt, -40 C), 1.19946 V (tt, 125 C), 1.20663 V (slow_cold, 125 C), 1.20248 V (fast_hot, -40 C), 1.19583 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
+| Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | `signoff sim` of the logic bench, Icarus |
 | Start-up, system, trim | | see the pending list | |
 
 The sign-off run's own table (all corners) is in build/signoff/lawseg/ after `.ci/run`, and each
@@ -70,6 +72,9 @@ run) are:
 
     make test
 
+Both commands first install the Python packages that the project imports (NumPy and pytest)
+where the interpreter lacks them, so a fresh machine needs no set-up of its own.
+
 The trim procedure alone at typical, with its report in build/trim/report.txt, is `make trim`.
 
 ## Sign-off
@@ -83,16 +88,27 @@ and prints signoff/pending.
 
 ## CPU cost
 
-| Run | CPU time (one thread) | Source |
+Every bench carries a `minutes` bound in signoff/lawseg.toml near three times its slowest run, so a
+run that hangs ends at its bound and sign-off ends in bounded time. `python3 ../shared/tools/ci_budget.py`
+prints the worst case, every run reaching its bound, and the measured minutes of the last sign-off run.
+The bench runs below are single-thread ngspice runs with KLU, taken with `signoff sim` at all three
+corners at once on 8 cores (seven runs side by side), schematic netlist.
+
+| Bench | Runs in sign-off | Slowest run | Bound a run | Worst case |
+|---|---|---|---|---|
+| psrr | 3 | 1.5 min (tt) | 5 min | 15 CPU-min |
+| loop | 3 | 1.7 min (tt) | 5 min | 15 CPU-min |
+| startup | 6 | 3.0 min (slow_cold, -40 C, failing op) | 10 min | 60 CPU-min |
+| startup_offset | 6 | 3.7 min (tt, 125 C, failing op) | 11 min | 66 CPU-min |
+| startup_vddd | 3 | 11.4 min (tt, both ramps to their end) | 35 min | 105 CPU-min |
+| system | 3 | 2.6 min (tt, stops at the first code step) | 8 min | 24 CPU-min |
+| logic | 1 | 2 s | 1 min | 1 CPU-min |
+
+| Figure | Value | Source |
 |---|---|---|
-| One DC operating point of the whole netlist, tt, 27 C | 50 s of analysis and 15 s of parsing (55,695 equations, 675 iterations) | `op` with `rusage all`, schematic |
-| One further point of a DC sweep | about 70 iterations, 5 s | `dc` sweep of tap codes, tt |
-| One DC operating point at -40 C (slow_cold) | not finished after 30 minutes | psrr and loop benches at slow_cold |
-| Transient | about 0.27 s a time point | 100 us with five code steps, 3754 points, 1032 s |
-| psrr bench, tt | 5.0 min | `signoff sim` |
-| Start-up bench at -40 C | not finished after 30 minutes (DC operating point) | CI sign-off run |
-| loop bench, tt | 5.3 min | `signoff sim` |
-| Start-up ramp at 125 C to its stop at 5.2 us | 4 to 7 min | start-up deck, tt |
-| Level-search transient (100 us) | about 10 min | system bench, tt |
-| One trim run | not run; about 250 points of 50 to 65 s, so about four hours | estimate from the points that the procedure needs |
-| Whole CI | 64.5 min on 8 cores (410 CPU-minutes), 9 runs ended by the 30-minute time-out | `.ci/run` on a clean clone |
+| Worst case of sign-off | 286 CPU-min, 36 min on 8 cores (143 min on 2) | ci_budget.py on this configuration |
+| Measured bench runs of sign-off | about 92 CPU-min (70 for the round of every bench but logic and startup_vddd, 21 for startup_vddd at tt and fast_hot, 9 at slow_cold) | `signoff sim` rounds above; no `signoff run` measured yet with these bounds |
+| psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
+| Cold DC operating point of the whole netlist, tt, 27 C | about 20 s with KLU (595 iterations), 44 s without | `op` deck, schematic |
+| One further point inside one `dc` command | about 4.5 iterations for a temperature step, 40 for a one-bit code step | `dc` sweep, tt |
+| One trim run | not run; about 250 cold points | estimate from the points that the procedure needs |
