@@ -107,7 +107,7 @@ corners at once on 8 cores (seven runs side by side), schematic netlist.
 | Figure | Value | Source |
 |---|---|---|
 | Worst case of sign-off | 286 CPU-min, 36 min on 8 cores (143 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | about 92 CPU-min (70 for the round of every bench but logic and startup_vddd, 21 for startup_vddd at tt and fast_hot, 9 at slow_cold) | `signoff sim` rounds above; no `signoff run` measured yet with these bounds |
+| Measured bench runs of sign-off | 70 CPU-min, 16.6 min on 8 cores (every bench at every corner in one `signoff sim` round; the startup_vddd rerun after its print fix took 11.4 and 10.0 min a run, as before) | `signoff sim` round above; no `signoff run` measured yet with these bounds |
 | psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
 | Cold DC operating point of the whole netlist, tt, 27 C | about 20 s with KLU (595 iterations), 44 s without | `op` deck, schematic |
 | One further point inside one `dc` command | about 4.5 iterations for a temperature step, 40 for a one-bit code step | `dc` sweep, tt |
