@@ -142,3 +142,25 @@ transient had made its own plot current.
 
 *Fix:* each final value is printed right after its operating point. The rows then read 64.8 and
 19.2 us at tt and 65.1 and 27.5 us at fast_hot.
+
+Shifter repair that stopped the late-vddd ramps
+-----------------------------------------------
+
+*Seen:* a first cut of the shifter repair (one vddd detector against a fixed current for all nineteen
+shifters, a cross-coupled pmos of 8 um so that the pull-downs win by 4.2 to 5.2 times at the
+detector's rising trip, 20 fF on the latch and buffer nodes, and force acting on the output stages
+only) met its own shifter rows at every corner: no wrong bit, rising trip 0.62 to 0.86 V. With it
+the whole-netlist operating point of the loop bench failed at slow_cold and fast_hot with the
+kit's default npn self-heating ('temperature limiting function received NaN'). With ``selft=0`` on
+Q1, Q2 and the start-up sense unit, or on Q1 alone, or on the sense unit alone, it solved (phase
+margin 91.4 and 87.6 deg, as before). With all three off, the 125 C start-up ramps at tt and
+fast_hot ran to their end, but every vddd-late ramp stopped with 'timestep too small' at 55.6 to
+57.9 us, just as the detector released the shifters, at every corner. At tt it stopped at the same
+moment with each of the three single choices. The old per-shifter detectors give 64.8 us at tt and
+65.1 us at fast_hot (``signoff sim`` and copies of its decks, schematic).
+
+*Cause:* not found. The stop follows the simultaneous release of all nineteen shifters while the core
+is already running.
+
+*Fix:* none yet. The repair is not in the netlist, so the late-vddd rows keep their figures at tt and
+fast_hot.
