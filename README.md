@@ -47,7 +47,7 @@ signoff/lawseg.toml).
 | Output resistance (rout_kohm) | | 183, 172 and 206 kohm | the same runs |
 | Phase margin (pm_deg) | at least 50 deg | 88.0 deg at tt (unity gain at 647 kHz), 91.4 deg at slow_cold (762 kHz), 87.6 deg at fast_hot (512 kHz) | `signoff sim` of the loop bench, schematic |
 | DC loop gain (dc_gain_db) | | 106.0, 108.1 and 99.5 dB | the same runs |
-| vddd 50 us late (settle_late_us) | at most 160 us | 64.8 us at tt, 65.1 us at fast_hot; no value at slow_cold | `signoff sim` of the startup_vddd bench, schematic |
+| vddd 50 us late (settle_late_us) | at most 160 us | 64.8 us at tt, 65.1 us at fast_hot; no value at slow_cold | `signoff sim` of the startup_vddd bench and the CI sign-off run of commit 71f917d, schematic |
 | vddd absent (settle_absent_us) | at most 100 us | 19.2 us at tt, 27.5 us at fast_hot; no value at slow_cold | the same runs |
 | vref at (128, 1024), 27 C, 3.3 V | | 1.21270 V | system bench's level-search transient at tt, `signoff sim`, schematic |
 | vref at (136, 1000), DC | | 1.20335 V (tt, -40 C), 1.19946 V (tt, 125 C), 1.20663 V (slow_cold, 125 C), 1.20248 V (fast_hot, -40 C), 1.19583 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
@@ -100,14 +100,15 @@ corners at once on 8 cores (seven runs side by side), schematic netlist.
 | loop | 3 | 1.7 min (tt) | 5 min | 15 CPU-min |
 | startup | 6 | 3.0 min (slow_cold, -40 C, failing op) | 10 min | 60 CPU-min |
 | startup_offset | 6 | 3.7 min (tt, 125 C, failing op) | 11 min | 66 CPU-min |
-| startup_vddd | 3 | 11.4 min (tt, both ramps to their end) | 35 min | 105 CPU-min |
+| startup_vddd | 3 | 11.4 min (tt, both ramps to their end; 10.8 min in the CI run) | 35 min | 105 CPU-min |
 | system | 3 | 2.6 min (tt, stops at the first code step) | 8 min | 24 CPU-min |
 | logic | 1 | 2 s | 1 min | 1 CPU-min |
 
 | Figure | Value | Source |
 |---|---|---|
 | Worst case of sign-off | 286 CPU-min, 36 min on 8 cores (143 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 70 CPU-min, 16.6 min on 8 cores (every bench at every corner in one `signoff sim` round; the startup_vddd rerun after its print fix took 11.4 and 10.0 min a run, as before) | `signoff sim` round above; no `signoff run` measured yet with these bounds |
+| Measured bench runs of sign-off | 70 CPU-min, about 9 min on 8 cores and 35 min on 2; SIGNOFF OPEN, 4 of 21 items passed | CI sign-off run of commit 71f917d on a clean clone, ci_budget.py |
+| Whole CI (`.ci/run`, empty HOME, clean clone) | 14 minutes (68 CPU-min of user time), exit 0 | the same CI run |
 | psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
 | Cold DC operating point of the whole netlist, tt, 27 C | about 20 s with KLU (595 iterations), 44 s without | `op` deck, schematic |
 | One further point inside one `dc` command | about 4.5 iterations for a temperature step, 40 for a one-bit code step | `dc` sweep, tt |
