@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 KIT := build/kit
-CELLS := bg_core bg_opamp bg_startup r0_string tap_string level_shift
+CELLS := bg_core bg_opamp bg_startup r0_string tap_string level_shift vddd_detect
 NETLIST := build/netlist/cells.spice
 
 TRIM_HEADER ?= $(KIT)/header_tt.spice

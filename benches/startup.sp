@@ -28,16 +28,19 @@ print final_v
 set final = $&final_v
 
 * RAMP
+* From zero with uic, which is the state of a ramp from zero, and no cold operating point is needed.
 alterparam ramp=1
 reset
-tran 50n 120u
+* reset drops the save list, and without it the sense unit's base current is no vector.
+save v(vref) @q.xdut.xbody.xstart.xqs.qnpn13g2[ib]
+tran 50n 120u uic
 let err = abs(v(vref) - $final)/$final
 let outside = err gt 1e-3
 let last_outside = vecmax(time*outside)
 let settle_us = last_outside*1e6
 let end_v = v(vref)[length(time)-1]
 let base_a = @q.xdut.xbody.xstart.xqs.qnpn13g2[ib]
-let leak_na = base_a[length(time)-1]*1e9
+let leak_na = base_a[length(base_a)-1]*1e9
 
 * A final value outside the untrimmed range is no working state (about 0.67 V with Q1 and Q2 off).
 if $final lt 1.15 or $final gt 1.25

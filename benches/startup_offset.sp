@@ -33,7 +33,9 @@ set final = $&final_v
 * RAMP
 alterparam ramp=1
 reset
-tran 50n 120u
+* reset drops the save list, so the deck names again the only vector that it reads.
+save v(vref)
+tran 50n 120u uic
 let err = abs(v(vref) - $final)/$final
 let outside = err gt 1e-3
 let settle_us = vecmax(time*outside)*1e6

@@ -26,7 +26,9 @@ print final_v
 set final = $&final_v
 alterparam ramp=1
 reset
-tran 50n 170u
+* reset drops the save list, so the deck names again the only vector that it reads.
+save v(vref)
+tran 50n 170u uic
 let err = abs(v(vref) - $final)/$final
 let outside = err gt 1e-3
 let settle_late_us = vecmax(time*outside)*1e6
@@ -49,7 +51,9 @@ alterparam vddd_on=0
 alterparam r0code=136
 alterparam tapcode=1000
 reset
-tran 50n 120u
+* reset drops the save list, so the deck names again the only vector that it reads.
+save v(vref)
+tran 50n 120u uic
 let err = abs(v(vref) - $absent_final)/$absent_final
 let outside = err gt 1e-3
 let settle_absent_us = vecmax(time*outside)*1e6

@@ -48,10 +48,11 @@ end of the table.
    * - 5
      - With vdd up and vddd absent, mismatch decided all 19 code bits.
      - serious
-     - Each level shifter has a vddd detector that forces its default, and the two bits whose default is
-       high are inverted around their shifters, so the codes rest at (128, 1024).
+     - One vddd detector (vddd_detect) forces the default on the outputs of all nineteen shifters, and
+       the two bits whose default is high are inverted around their shifters, so the codes rest at
+       (128, 1024).
      - Bench ``startup_vddd`` (vddd 50 us late, and vddd absent against the DC value of the default
-       pair) at every corner; level shifter block bench.
+       pair) at every corner; the shifter bench's row ``shifter_wrong_bits_absent``.
    * - 6
      - Skew between shifter outputs at a major carry (1023 to 1024) briefly selects a far tap.
      - minor
@@ -131,7 +132,7 @@ end of the table.
      - serious
      - Every run solves with KLU (``method=gear klu`` in the [spice] options), which let psrr and loop
        finish at slow_cold in under 2 minutes, and every bench has a ``minutes`` bound near three
-       times its slowest measured run. The worst case is 286 CPU-minutes, 36 minutes on 8 cores.
+       times its slowest measured run. The worst case is 442 CPU-minutes, 55 minutes on 8 cores.
      - The CI budget script's worst case and measured sign-off minutes, in the README cost table, and
        the CI run's closing time.
    * - 18
@@ -143,3 +144,28 @@ end of the table.
        rows judge a 1.2 mV settling band.
      - Each deck's options line. The trim session's own tolerances are not changed yet, because the
        trim bench is not in sign-off (pending list).
+   * - 19
+     - Each shifter had its own vddd detector, ratioed against vdd, whose trip at ss, -40 C and 3.6 V
+       sat near 1.05 to 1.1 V against vddd's 1.08 V minimum, and the latch pull-downs were about as
+       strong as the cross-coupled pmos there, so bits could keep their default (tap code 1000 read
+       as 2024). The latch strength had been asked at 1.08 V, not at the detector's trip.
+     - serious
+     - One detector for all nineteen shifters that compares vddd with a small fixed current and has
+       hysteresis; force acts on the shifters' output stages only. Cross-coupled pmos of l = 8 um, so
+       the pull-downs carry 4.2 to 5.3 times its current at the rising trip; 20 fF of wiring on the
+       latch and buffer nodes; 54 fF on each node of the detector's hysteresis loop.
+     - Shifter bench rows at ss, -40 C and 3.6 V and at both supplies: ``shifter_wrong_bits_ramp`` and
+       ``shifter_wrong_bits_trip`` (0 wrong bits), ``shifter_latch_ratio`` (4.16 to 5.28),
+       ``vddd_trip_rise`` (0.62 to 0.86 V against 0.98 V), ``shifter_wrong_bits_absent`` (0), in
+       the ``signoff sim`` round of this change, schematic.
+   * - 20
+     - Self-heating could not be chosen from dissipation alone: the kit's default gave NaN at the cold
+       operating point, while turning it off had stopped a tap-step transient.
+     - serious
+     - ``selft=0`` on every npn unit (1 to 2 uW a unit). With the kit's default the DC operating point
+       at (136, 1000) solves after the NaN note, 77 uV below (slow_cold, -40 C) and 82 uV below (tt,
+       27 C).
+     - The operating points of startup_vddd at every corner, and copies of them with the kit's
+       default. The code-step transient at tt (system bench) stops within 1 ns of the first tap step
+       with self-heating off, as it did with the kit's default on the netlist before this change, so
+       that half of the check is open (pending list).

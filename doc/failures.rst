@@ -159,8 +159,55 @@ fast_hot ran to their end, but every vddd-late ramp stopped with 'timestep too s
 moment with each of the three single choices. The old per-shifter detectors give 64.8 us at tt and
 65.1 us at fast_hot (``signoff sim`` and copies of its decks, schematic).
 
-*Cause:* not found. The stop follows the simultaneous release of all nineteen shifters while the core
-is already running.
+*Cause:* the detector's own snap, not the release of the shifters (next note).
 
-*Fix:* none yet. The repair is not in the netlist, so the late-vddd rows keep their figures at tt and
-fast_hot.
+*Fix:* a filter capacitor on each node of the detector's hysteresis loop (next note).
+
+Detector snap that stopped the late-vddd ramps
+----------------------------------------------
+
+*Seen:* with the shared vddd detector, the late-vddd ramp at tt stopped at 56.80 us with 'timestep
+too small' (time step 6e-20 s, a core npn named). Saved waveforms showed no shifter, tree or core
+node moving at that point: vddd was at 0.816 V, det was falling through 1.6 V and ok had just left
+0 V, so the detector's hysteresis loop was starting to snap, with only 2 fF of wiring and small gate
+caps on its nodes. Copies of the deck stopped at the same moment with Sparse 1.3 instead of KLU, with
+``abstol=1e-10``, ``pivrel=0.1``, ``itl4=100``, ``gmin=1e-10``, ``rshunt=1e12``, and with the kit's
+default self-heating; with ngspice's default reltol the ramp stopped at 1.9 us. The detector and the
+nineteen shifters alone (no core or strings) ran the same ramp through in 14 s.
+
+*Cause:* a regenerative loop with femtofarad nodes snaps in well under a nanosecond; inside the whole
+netlist, Newton found no solution for such a step at any step size. Why the small deck passes and the
+whole netlist does not was not found.
+
+*Fix:* 54 fF cmim on det, hys and ok. A copy of the deck with 50 fF on those three nodes ran through
+62 us at tt (253 s): the loop snapped in about 20 ns at vddd = 0.845 V, every shifter took its bit,
+and vref moved from the default pair's 1.2128 V towards the programmed pair's value. The caps also
+keep a short vddd glitch from tripping the detector.
+
+Release during the supply ramp
+------------------------------
+
+*Seen:* with the shared detector and its filter, the start-up ramps (vdd and vddd together in 10 us)
+still stopped with 'timestep too small' in 7 of 12 runs (``signoff sim`` of startup and
+startup_offset at tt, slow_cold and fast_hot, schematic): startup at tt (-40 C at 6.42 us, 125 C at
+4.31 us) and fast_hot (-40 C, 5.37 us); startup_offset at 125 C at every corner (4.31, 5.66 and
+3.21 us) and at slow_cold, -40 C (7.66 us). Saved waveforms of three of them showed each stop while
+force was falling (vdd 1.42 to 2.12 V at that moment), just as the shifters' release inverters began
+to switch; nothing else moved fast. On copies of the tt, 125 C ramp (to 8 us, about 80 s each):
+force from an ideal source (a 40 ns or 1 us fall at the same moment, or held high) passed; the
+detector driving an ideal buffer that drives force still stopped; 1 pF on force passed there but not
+at tt, -40 C, fast_hot, -40 C or slow_cold, 125 C (offset); 20 fF on the start-up's four inner nodes
+passed there, each of those nodes alone did not, and on six other stopped ramps the four passed two
+(to 15 us) and stopped four; trap integration, and a copy of the kit's MOS
+models with induced gate noise off, stopped at the same moment. ``cshunt=10f`` (10 fF from every
+node to ground) let five of six of these ramps run on, but it stopped one that passes without it
+(startup_offset at tt, -40 C, at 6.41 us), it is about 500 pF spread over some 55,000 nodes, most of
+them inside the strings, and it slowed the settling that the rows judge: 63.6 against 27.5 us at
+fast_hot, 125 C, and 91.3 against 41.1 us at slow_cold, 125 C.
+
+*Cause:* not found. From the moment of release Newton fails at every step size, so the stop is not
+the step control; every node of our blocks has capacitance, and no single node cured it.
+
+*Fix:* none yet; cshunt was not kept, because it changes the figures it would make possible. The
+late-vddd ramps, which release at the full vdd, pass at every corner. The stopped runs stand in the
+pending list with their stop times.

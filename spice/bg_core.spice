@@ -18,45 +18,47 @@ xmc4 pcas nn vss vss sg13_hv_nmos w=2u l=4u ; sinks 2.3 uA from the pcas diode
 xmc5 pcas pcas vdd vdd sg13_hv_pmos w=1u l=8u ; weak diode, Vsg near 1.3 V leaves 0.5 V across the mirror
 
 * Q1, 4 UNITS AT THE CENTRE OF THE 8 X 8 ARRAY
-xq1_0 a a vss vss npn13G2
-xq1_1 a a vss vss npn13G2
-xq1_2 a a vss vss npn13G2
-xq1_3 a a vss vss npn13G2
-
+* Self-heating is off on every unit, each of which dissipates about 1 uW. With the kit's default, the
+* loop bench's operating point ended in NaN from the npn thermal nodes at slow_cold and fast_hot;
+* where the operating point solves with it, vref is about 80 uV lower (77 uV at slow_cold, -40 C,
+* and 82 uV at tt, 27 C, at the pair (136, 1000)), which the trim takes up with the level.
+xq1_0 a a vss vss npn13G2 selft=0
+xq1_1 a a vss vss npn13G2 selft=0
+xq1_2 a a vss vss npn13G2 selft=0
+xq1_3 a a vss vss npn13G2 selft=0
 * Q2, 32 UNITS AROUND Q1
-xq2_0 e2 e2 vss vss npn13G2
-xq2_1 e2 e2 vss vss npn13G2
-xq2_2 e2 e2 vss vss npn13G2
-xq2_3 e2 e2 vss vss npn13G2
-xq2_4 e2 e2 vss vss npn13G2
-xq2_5 e2 e2 vss vss npn13G2
-xq2_6 e2 e2 vss vss npn13G2
-xq2_7 e2 e2 vss vss npn13G2
-xq2_8 e2 e2 vss vss npn13G2
-xq2_9 e2 e2 vss vss npn13G2
-xq2_10 e2 e2 vss vss npn13G2
-xq2_11 e2 e2 vss vss npn13G2
-xq2_12 e2 e2 vss vss npn13G2
-xq2_13 e2 e2 vss vss npn13G2
-xq2_14 e2 e2 vss vss npn13G2
-xq2_15 e2 e2 vss vss npn13G2
-xq2_16 e2 e2 vss vss npn13G2
-xq2_17 e2 e2 vss vss npn13G2
-xq2_18 e2 e2 vss vss npn13G2
-xq2_19 e2 e2 vss vss npn13G2
-xq2_20 e2 e2 vss vss npn13G2
-xq2_21 e2 e2 vss vss npn13G2
-xq2_22 e2 e2 vss vss npn13G2
-xq2_23 e2 e2 vss vss npn13G2
-xq2_24 e2 e2 vss vss npn13G2
-xq2_25 e2 e2 vss vss npn13G2
-xq2_26 e2 e2 vss vss npn13G2
-xq2_27 e2 e2 vss vss npn13G2
-xq2_28 e2 e2 vss vss npn13G2
-xq2_29 e2 e2 vss vss npn13G2
-xq2_30 e2 e2 vss vss npn13G2
-xq2_31 e2 e2 vss vss npn13G2
-
+xq2_0 e2 e2 vss vss npn13G2 selft=0
+xq2_1 e2 e2 vss vss npn13G2 selft=0
+xq2_2 e2 e2 vss vss npn13G2 selft=0
+xq2_3 e2 e2 vss vss npn13G2 selft=0
+xq2_4 e2 e2 vss vss npn13G2 selft=0
+xq2_5 e2 e2 vss vss npn13G2 selft=0
+xq2_6 e2 e2 vss vss npn13G2 selft=0
+xq2_7 e2 e2 vss vss npn13G2 selft=0
+xq2_8 e2 e2 vss vss npn13G2 selft=0
+xq2_9 e2 e2 vss vss npn13G2 selft=0
+xq2_10 e2 e2 vss vss npn13G2 selft=0
+xq2_11 e2 e2 vss vss npn13G2 selft=0
+xq2_12 e2 e2 vss vss npn13G2 selft=0
+xq2_13 e2 e2 vss vss npn13G2 selft=0
+xq2_14 e2 e2 vss vss npn13G2 selft=0
+xq2_15 e2 e2 vss vss npn13G2 selft=0
+xq2_16 e2 e2 vss vss npn13G2 selft=0
+xq2_17 e2 e2 vss vss npn13G2 selft=0
+xq2_18 e2 e2 vss vss npn13G2 selft=0
+xq2_19 e2 e2 vss vss npn13G2 selft=0
+xq2_20 e2 e2 vss vss npn13G2 selft=0
+xq2_21 e2 e2 vss vss npn13G2 selft=0
+xq2_22 e2 e2 vss vss npn13G2 selft=0
+xq2_23 e2 e2 vss vss npn13G2 selft=0
+xq2_24 e2 e2 vss vss npn13G2 selft=0
+xq2_25 e2 e2 vss vss npn13G2 selft=0
+xq2_26 e2 e2 vss vss npn13G2 selft=0
+xq2_27 e2 e2 vss vss npn13G2 selft=0
+xq2_28 e2 e2 vss vss npn13G2 selft=0
+xq2_29 e2 e2 vss vss npn13G2 selft=0
+xq2_30 e2 e2 vss vss npn13G2 selft=0
+xq2_31 e2 e2 vss vss npn13G2 selft=0
 * DUMMY RING
 * Every terminal on node A puts as much collector-substrate junction on A as Q2 puts on e2, so the
 * substrate leakage at 125 C cancels. They carry no current, so self-heating is switched off on them.

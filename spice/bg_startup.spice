@@ -3,7 +3,7 @@
 * Q2 CURRENT SENSE
 * xqs copies the current of one Q2 unit (about 0.11 uA), so its base draws under 0.4 nA from e2 at 125 C.
 * xmcas holds its collector near 0.9 V, which keeps it out of saturation and under 1 V.
-xqs qc e2 vss vss npn13G2
+xqs qc e2 vss vss npn13G2 selft=0 ; self-heating off as in the core
 xmcas pa vtop qc vss sg13_hv_nmos w=1u l=1u ; cascode, off while vtop is low
 xmpa pa pa vdd vdd sg13_hv_pmos w=1u l=4u ; diode
 xmpb run pa vdd vdd sg13_hv_pmos w=16u l=4u ; 16x copy pulls run high

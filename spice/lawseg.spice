@@ -15,31 +15,33 @@ xr0 b f tap rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs0b rs1b rs2b rs3b rs4b rs5b rs6b r
 xtap vtop vref vss ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts0b ts1b ts2b ts3b ts4b ts5b ts6b ts7b ts8b ts9b ts10b tap_string
 
 * CODE LEVEL SHIFTERS
-* The shifter's own default is low. The two bits whose default is high (R0 bit 7, tap bit 10) get an
-* inverted input and swapped outputs, so vddd below about 0.6 V leaves the pair (128, 1024).
-xls_r0 r0c0 rs0 rs0b vddd vdd vss level_shift
-xls_r1 r0c1 rs1 rs1b vddd vdd vss level_shift
-xls_r2 r0c2 rs2 rs2b vddd vdd vss level_shift
-xls_r3 r0c3 rs3 rs3b vddd vdd vss level_shift
-xls_r4 r0c4 rs4 rs4b vddd vdd vss level_shift
-xls_r5 r0c5 rs5 rs5b vddd vdd vss level_shift
-xls_r6 r0c6 rs6 rs6b vddd vdd vss level_shift
-xls_r7 r0c7n rs7b rs7 vddd vdd vss level_shift
-xls_t0 tc0 ts0 ts0b vddd vdd vss level_shift
-xls_t1 tc1 ts1 ts1b vddd vdd vss level_shift
-xls_t2 tc2 ts2 ts2b vddd vdd vss level_shift
-xls_t3 tc3 ts3 ts3b vddd vdd vss level_shift
-xls_t4 tc4 ts4 ts4b vddd vdd vss level_shift
-xls_t5 tc5 ts5 ts5b vddd vdd vss level_shift
-xls_t6 tc6 ts6 ts6b vddd vdd vss level_shift
-xls_t7 tc7 ts7 ts7b vddd vdd vss level_shift
-xls_t8 tc8 ts8 ts8b vddd vdd vss level_shift
-xls_t9 tc9 ts9 ts9b vddd vdd vss level_shift
-xls_t10 tc10n ts10b ts10 vddd vdd vss level_shift
-xinv_rp r0c7n r0c7 vddd vddd sg13_lv_pmos w=0.5u l=0.13u
-xinv_rn r0c7n r0c7 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinv_tp tc10n tc10 vddd vddd sg13_lv_pmos w=0.5u l=0.13u
-xinv_tn tc10n tc10 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* One detector forces all nineteen shifters to their default while vddd is below its trip. The
+* shifter's own default is low. The two bits whose default is high (R0 bit 7, tap bit 10) get an
+* inverted input and swapped outputs, so a missing vddd leaves the pair (128, 1024).
+xdetect force vddd vdd vss vddd_detect
+xls_r0 r0c0 rs0 rs0b force vddd vdd vss level_shift
+xls_r1 r0c1 rs1 rs1b force vddd vdd vss level_shift
+xls_r2 r0c2 rs2 rs2b force vddd vdd vss level_shift
+xls_r3 r0c3 rs3 rs3b force vddd vdd vss level_shift
+xls_r4 r0c4 rs4 rs4b force vddd vdd vss level_shift
+xls_r5 r0c5 rs5 rs5b force vddd vdd vss level_shift
+xls_r6 r0c6 rs6 rs6b force vddd vdd vss level_shift
+xls_r7 r0c7n rs7b rs7 force vddd vdd vss level_shift
+xls_t0 tc0 ts0 ts0b force vddd vdd vss level_shift
+xls_t1 tc1 ts1 ts1b force vddd vdd vss level_shift
+xls_t2 tc2 ts2 ts2b force vddd vdd vss level_shift
+xls_t3 tc3 ts3 ts3b force vddd vdd vss level_shift
+xls_t4 tc4 ts4 ts4b force vddd vdd vss level_shift
+xls_t5 tc5 ts5 ts5b force vddd vdd vss level_shift
+xls_t6 tc6 ts6 ts6b force vddd vdd vss level_shift
+xls_t7 tc7 ts7 ts7b force vddd vdd vss level_shift
+xls_t8 tc8 ts8 ts8b force vddd vdd vss level_shift
+xls_t9 tc9 ts9 ts9b force vddd vdd vss level_shift
+xls_t10 tc10n ts10b ts10 force vddd vdd vss level_shift
+xinv_rp r0c7n r0c7 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ; minimum lv, one shifter input
+xinv_rn r0c7n r0c7 vss vss sg13_lv_nmos w=0.3u l=0.13u   ; as xinv_rp
+xinv_tp tc10n tc10 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ; as xinv_rp
+xinv_tn tc10n tc10 vss vss sg13_lv_nmos w=0.3u l=0.13u   ; as xinv_rp
 
 * ESTIMATED WIRE LOADS
 xw_pg pg vss cparasitic c=60f
@@ -49,6 +51,7 @@ xw_tap tap vss cparasitic c=40f
 xw_e2 e2 vss cparasitic c=20f
 xw_vtop vtop vss cparasitic c=40f
 xw_ibias ibias vss cparasitic c=20f
+xw_force force vss cparasitic c=150f ; about 2 mm of metal2 at 0.073 fF/um, past both strings
 xw_vref vref vss cparasitic c=80f
 xw_rs0 rs0 vss cparasitic c=40f
 xw_rs0b rs0b vss cparasitic c=40f

@@ -1,6 +1,7 @@
 level shift default without vddd
 .include header.spice
 .include ../../spice/level_shift.spice
+.include ../../spice/vddd_detect.spice
 
 * SUPPLIES
 * Every node starts at 0 V (uic), which is the true state before the ramp and spares
@@ -13,8 +14,12 @@ rfloat float 0 1g
 vin drive 0 0
 rin drive in 1k
 
-xheld in out_held outb_held held vdd 0 level_shift
-xfloat in out_float outb_float float vdd 0 level_shift
+xdetect_held force_held held vdd 0 vddd_detect
+xdetect_float force_float float vdd 0 vddd_detect
+xw_force_held force_held 0 cparasitic c=150f
+xw_force_float force_float 0 cparasitic c=150f
+xheld in out_held outb_held force_held held vdd 0 level_shift
+xfloat in out_float outb_float force_float float vdd 0 level_shift
 
 * LOADS
 xloadth tap out_held tap 0 sg13_hv_nmos w=0.5u l=0.45u m=2048

@@ -1,14 +1,19 @@
 level shift transient
 .include header.spice
 .include ../../spice/level_shift.spice
+.include ../../spice/vddd_detect.spice
 
 * SUPPLIES AND INPUT
+* The detector has its own vdd source, so that idd is the shifter's alone.
 vsup vdd 0 {vdd}
+vdetect vdd_detect 0 {vdd}
 vlogic vddd 0 {vddd}
 vin drive 0 pulse(0 {vddd} 200n 1n 1n 400n 1u)
 rin drive in 1k
 
-xdut in out outb vddd vdd 0 level_shift
+xdetect force vddd vdd_detect 0 vddd_detect
+xw_force force 0 cparasitic c=150f
+xdut in out outb force vddd vdd 0 level_shift
 
 * LOAD OF 2048 TREE SWITCHES ON EACH OUTPUT
 * The level 0 lines of the tap tree carry 1024 gates each, so this is twice the real load.
