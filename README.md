@@ -116,8 +116,8 @@ at times), schematic netlist; a run's time includes any wait for a free core.
 | Figure | Value | Source |
 |---|---|---|
 | Worst case of sign-off | 442 CPU-min, 55 min on 8 cores (221 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 70 CPU-min, about 9 min on 8 cores and 35 min on 2; SIGNOFF OPEN, 4 of 21 items passed | CI sign-off run of commit 71f917d on a clean clone, ci_budget.py |
-| Whole CI (`.ci/run`, empty HOME, clean clone) | 14 minutes (68 CPU-min of user time), exit 0 | the same CI run |
+| Measured bench runs of sign-off | 95 CPU-min, about 12 min on 8 cores and 47 min on 2 (psrr 3.7, loop 3.6, startup 22.4, startup_offset 19.4, startup_vddd 32.0, system 8.7, shifter 4.9); slowest runs 1.5, 1.2, 5.4, 5.4, 11.3, 3.5 and 0.9 min; SIGNOFF OPEN, 11 of 26 items passed | CI sign-off run of commit db66aba on a clean clone, ci_budget.py |
+| Whole CI (`.ci/run`, empty HOME, clean clone) | 17 minutes (92 CPU-min of user time), exit 0 | the same CI run |
 | psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
 | Cold DC operating point of the whole netlist, tt, 27 C | about 20 s with KLU (595 iterations), 44 s without | `op` deck, schematic |
 | One further point inside one `dc` command | about 4.5 iterations for a temperature step, 40 for a one-bit code step | `dc` sweep, tt |
