@@ -209,5 +209,12 @@ fast_hot, 125 C, and 91.3 against 41.1 us at slow_cold, 125 C.
 the step control; every node of our blocks has capacitance, and no single node cured it.
 
 *Fix:* none yet; cshunt was not kept, because it changes the figures it would make possible. The
-late-vddd ramps, which release at the full vdd, pass at every corner. The stopped runs stand in the
-pending list with their stop times.
+late-vddd ramps, which release at the full vdd, pass at every corner, and copies of the startup ramp
+whose vddd rose from 7.5 to 9 us, so that the release came at vdd of about 2.7 to 2.8 V while vdd
+was still rising, ran through 14 us at tt (-40 and 125 C) and fast_hot (-40 C), three ramps that
+stop when vddd rises with vdd. So a release held back until vdd is nearly up is the next repair to
+try. A first cut of such a gate (vddd's pull-down in series with an nmos driven from vdd through two
+pmos diodes and a long nmos sink, tested alone in a vdd sweep with vddd at 1.08 V) released at vdd
+of 1.39 V (slow_cold, 125 C) to 2.30 V (slow_cold, -40 C): too wide for the 3.0 V minimum and too
+low when hot, so it was not put in the netlist. The stopped runs stand in the pending list with
+their stop times.
