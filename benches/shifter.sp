@@ -173,125 +173,68 @@ echo "latch_ratio_trip = $&latch_ratio_trip"
 
 * READ BACK
 * Each bit must sit above 0.9 vdd on one output and below 0.1 vdd on the other, at the level
-* that the expected pair gives it.
-
-* VDDD RAMPED TO 1.08 V
-alterparam vend = 1.08
-reset
-tran 100n 50u uic
-set when = 49u
-let r0_want = r0code_cs
-let tap_want = tapcode_cs
-let high = 0.9 * supply
-let low = 0.1 * supply
-let wrong = 0
-let r0_read = 0
-let tap_read = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7
-  meas tran m_true find v(rs$bit) at=$when
-  meas tran m_comp find v(rs{$bit}b) at=$when
-  let want = floor(r0_want / weight) - 2 * floor(r0_want / (2 * weight))
-  let one = (m_true gt high) and (m_comp lt low)
-  let zero = (m_true lt low) and (m_comp gt high)
-  let wrong = wrong + not ((want and one) or ((not want) and zero))
-  let r0_read = r0_read + weight * one
-  let weight = 2 * weight
+* that the expected pair gives it. Three cases: vddd ramped to 1.08 V (read at 49 us), the default
+* pair while vddd is absent (the same run at 9 us, when vdd has been up for 4 us and vddd is still
+* at zero), and vddd held 10 mV above the rising trip (read at 49 us).
+* ngspice's if compares numbers only, so the cases are numbered and named inside the loop.
+foreach case 1 2 3
+  if $case = 1
+    set name = ramp
+    alterparam vend = 1.08
+    reset
+    tran 100n 50u uic
+  end
+  if $case = 3
+    set name = trip
+    alterparam vend = $hold
+    reset
+    tran 100n 50u uic
+  end
+  set when = 49u
+  let r0_want = r0code_cs
+  let tap_want = tapcode_cs
+  if $case = 2
+    set name = absent
+    set when = 9u
+    let r0_want = 128
+    let tap_want = 1024
+  end
+  let high = 0.9 * supply
+  let low = 0.1 * supply
+  let wrong = 0
+  let r0_read = 0
+  let tap_read = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7
+    meas tran m_true find v(rs$bit) at=$when
+    meas tran m_comp find v(rs{$bit}b) at=$when
+    let want = floor(r0_want / weight) - 2 * floor(r0_want / (2 * weight))
+    let one = (m_true gt high) and (m_comp lt low)
+    let zero = (m_true lt low) and (m_comp gt high)
+    let wrong = wrong + not ((want and one) or ((not want) and zero))
+    let r0_read = r0_read + weight * one
+    let weight = 2 * weight
+  end
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10
+    meas tran m_true find v(ts$bit) at=$when
+    meas tran m_comp find v(ts{$bit}b) at=$when
+    let want = floor(tap_want / weight) - 2 * floor(tap_want / (2 * weight))
+    let one = (m_true gt high) and (m_comp lt low)
+    let zero = (m_true lt low) and (m_comp gt high)
+    let wrong = wrong + not ((want and one) or ((not want) and zero))
+    let tap_read = tap_read + weight * one
+    let weight = 2 * weight
+  end
+  echo "wrong_bits_$name = $&wrong"
+  echo "r0_code_$name = $&r0_read"
+  echo "tap_code_$name = $&tap_read"
+  if $case <> 2
+    meas tran m_force find v(force) at=$when
+    let forced = m_force gt supply_half
+    echo "forced_$name = $&forced"
+  end
 end
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10
-  meas tran m_true find v(ts$bit) at=$when
-  meas tran m_comp find v(ts{$bit}b) at=$when
-  let want = floor(tap_want / weight) - 2 * floor(tap_want / (2 * weight))
-  let one = (m_true gt high) and (m_comp lt low)
-  let zero = (m_true lt low) and (m_comp gt high)
-  let wrong = wrong + not ((want and one) or ((not want) and zero))
-  let tap_read = tap_read + weight * one
-  let weight = 2 * weight
-end
-echo "wrong_bits_ramp = $&wrong"
-echo "r0_code_ramp = $&r0_read"
-echo "tap_code_ramp = $&tap_read"
-meas tran m_force find v(force) at=$when
-let forced = m_force gt supply_half
-echo "forced_ramp = $&forced"
-
-* DEFAULT PAIR WHILE VDDD IS ABSENT
-* vdd has been up for 4 us and vddd is still at zero.
-set when = 9u
-let r0_want = 128
-let tap_want = 1024
-let high = 0.9 * supply
-let low = 0.1 * supply
-let wrong = 0
-let r0_read = 0
-let tap_read = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7
-  meas tran m_true find v(rs$bit) at=$when
-  meas tran m_comp find v(rs{$bit}b) at=$when
-  let want = floor(r0_want / weight) - 2 * floor(r0_want / (2 * weight))
-  let one = (m_true gt high) and (m_comp lt low)
-  let zero = (m_true lt low) and (m_comp gt high)
-  let wrong = wrong + not ((want and one) or ((not want) and zero))
-  let r0_read = r0_read + weight * one
-  let weight = 2 * weight
-end
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10
-  meas tran m_true find v(ts$bit) at=$when
-  meas tran m_comp find v(ts{$bit}b) at=$when
-  let want = floor(tap_want / weight) - 2 * floor(tap_want / (2 * weight))
-  let one = (m_true gt high) and (m_comp lt low)
-  let zero = (m_true lt low) and (m_comp gt high)
-  let wrong = wrong + not ((want and one) or ((not want) and zero))
-  let tap_read = tap_read + weight * one
-  let weight = 2 * weight
-end
-echo "wrong_bits_absent = $&wrong"
-echo "r0_code_absent = $&r0_read"
-echo "tap_code_absent = $&tap_read"
-
-* VDDD HELD 10 MV ABOVE THE RISING TRIP
-alterparam vend = $hold
-reset
-tran 100n 50u uic
-set when = 49u
-let r0_want = r0code_cs
-let tap_want = tapcode_cs
-let high = 0.9 * supply
-let low = 0.1 * supply
-let wrong = 0
-let r0_read = 0
-let tap_read = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7
-  meas tran m_true find v(rs$bit) at=$when
-  meas tran m_comp find v(rs{$bit}b) at=$when
-  let want = floor(r0_want / weight) - 2 * floor(r0_want / (2 * weight))
-  let one = (m_true gt high) and (m_comp lt low)
-  let zero = (m_true lt low) and (m_comp gt high)
-  let wrong = wrong + not ((want and one) or ((not want) and zero))
-  let r0_read = r0_read + weight * one
-  let weight = 2 * weight
-end
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10
-  meas tran m_true find v(ts$bit) at=$when
-  meas tran m_comp find v(ts{$bit}b) at=$when
-  let want = floor(tap_want / weight) - 2 * floor(tap_want / (2 * weight))
-  let one = (m_true gt high) and (m_comp lt low)
-  let zero = (m_true lt low) and (m_comp gt high)
-  let wrong = wrong + not ((want and one) or ((not want) and zero))
-  let tap_read = tap_read + weight * one
-  let weight = 2 * weight
-end
-echo "wrong_bits_trip = $&wrong"
-echo "r0_code_trip = $&r0_read"
-echo "tap_code_trip = $&tap_read"
-meas tran m_force find v(force) at=$when
-let forced = m_force gt supply_half
-echo "forced_trip = $&forced"
 echo "netlist: schematic (spice/level_shift.spice and spice/vddd_detect.spice with estimated wire loads)"
 .endc
 .end
