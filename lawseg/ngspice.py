@@ -5,7 +5,9 @@ import re
 import tempfile
 
 LIBRARY = "/usr/local/lib/libngspice.so"
-PRECISE_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15"
+# On the whole netlist at slow_cold (-40 C), reltol 1e-3 and 1e-4 gave vref 48 nV apart, far below
+# the 85.8 uV tap step, and the op failed at 1e-5, and at 1e-6 with vntol 1e-9.
+SESSION_OPTIONS = "reltol=1e-4"
 R0_BITS = 8
 TAP_BITS = 11
 OUTPUT_NODE = "vref"
@@ -130,7 +132,7 @@ def _open_library(path, init_dir):
 class NgspiceSession:
     """One circuit in libngspice, held for a whole trim run so that its mismatch draw stays the same."""
 
-    def __init__(self, deck, logic_high, supply=None, options=PRECISE_OPTIONS, init_dir=None, seed=None,
+    def __init__(self, deck, logic_high, supply=None, options=SESSION_OPTIONS, init_dir=None, seed=None,
                  log_path=None, library=LIBRARY):
         if init_dir is None:
             init_dir = os.environ.get("SPICE_USERINIT_DIR") or None

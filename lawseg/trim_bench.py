@@ -3,7 +3,7 @@ import os
 import re
 import sys
 
-from .ngspice import PRECISE_OPTIONS, NgspiceSession, SimulationError
+from .ngspice import SESSION_OPTIONS, NgspiceSession, SimulationError
 from .trim import TRIM_TEMP, Sweep, SweepError, TrimError, run_trim, write_report
 
 TRIM_SUPPLY = 3.3
@@ -34,7 +34,7 @@ def parse_arguments(argv):
                         help="ngspice rndseed (SIGNOFF_SEED)")
     parser.add_argument("--spiceinit-dir", default=os.environ.get("SPICE_USERINIT_DIR"),
                         help="folder whose .spiceinit is read (SPICE_USERINIT_DIR)")
-    parser.add_argument("--options", default=PRECISE_OPTIONS, help="text of the .options line")
+    parser.add_argument("--options", default=SESSION_OPTIONS, help="text of the .options line")
     parser.add_argument("--sweep", help="CSV of the R0 sweep, used in place of simulating it")
     arguments = parser.parse_args(argv)
 
