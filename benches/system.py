@@ -53,8 +53,9 @@ def search_deck(header, netlist, vdd, vddd):
     for state in SEARCH_STATES:
         time += state[2]
         ends.append(time)
-    # reltol 1e-4 keeps the time-step error well below the level steps that the search reads.
-    lines += [".options method=gear reltol=1e-4", ".control", "save v(vref)", f"tran 100n {ends[-1]:.9g}"]
+    # reltol 1e-4 keeps the time-step error well below the level steps that the search reads. The ramp
+    # starts from zero with uic, which is the state of a ramp from zero.
+    lines += [".options method=gear reltol=1e-4", ".control", "save v(vref)", f"tran 100n {ends[-1]:.9g} uic"]
     for index, end in enumerate(ends):
         lines.append(f"meas tran level_{index} avg v(vref) from={end - 2e-6:.9g} to={end:.9g}")
     lines += [".endc", ".end"]
@@ -153,10 +154,11 @@ def transient_deck(header, netlist, vdd, vddd):
         f"xdut vdd vddd 0 vref {pins} lawseg",
         "xload vref vdd 0 vref_load",
         "",
+        "* reltol 1e-4: at the default the time-step error can reach about 1 mV, above the walk's steps.",
         ".options method=gear reltol=1e-4",
         ".control",
         "save v(vref) i(vsup) i(vlog) " + " ".join(f"v({name}_d)" for name in bits(0, 8, "r") + bits(0, 11, "p") + ["valid"]),
-        f"tran 100n {T_END}",
+        f"tran 100n {T_END} uic",
         f"meas tran vref_v find v(vref) at={T_END}",
         f"meas tran idd_a avg i(vsup) from={T_END - 10e-6} to={T_END}",
         f"meas tran iddd_a avg i(vlog) from={T_END - 10e-6} to={T_END}",
