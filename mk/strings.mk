@@ -17,7 +17,7 @@ MISMATCH_RUNS  := $(foreach corner,$(SHIFT_CORNERS),$(foreach seed,$(MISMATCH_SE
 
 BLOCK_RESULTS := \
 	$(foreach corner,$(STRING_CORNERS),$(BLOCKS_DIR)/$(corner)/r0_string_dc.txt $(BLOCKS_DIR)/$(corner)/tap_string_dc.txt) \
-	$(foreach corner,$(SHIFT_CORNERS),$(BLOCKS_DIR)/$(corner)/level_shift_tran.txt $(BLOCKS_DIR)/$(corner)/level_shift_trip.txt) \
+	$(foreach corner,$(SHIFT_CORNERS),$(BLOCKS_DIR)/$(corner)/level_shift_tran.txt) \
 	$(foreach corner,$(SHIFT_CORNERS) $(MISMATCH_RUNS),$(BLOCKS_DIR)/$(corner)/level_shift_default.txt) \
 	$(BLOCKS_DIR)/tt/tap_string_code_change.txt
 
