@@ -15,8 +15,20 @@ vret x pg dc 0
 
 .nodeset v(xdut.a)=0.65 v(xdut.e2)=0.6
 .control
-save v(amp_out) v(x) i(vinj) i(vret)
+save v(amp_out) v(x) i(vinj) i(vret) v(vref)
 op
+let op_v = v(vref)
+print op_v
+set op_vref = $&op_v
+
+* WORKING STATE
+* With vref outside 1.15 to 1.25 V the loop is not in its working state, and a phase margin there
+* says nothing, so the deck then prints no figure.
+if $op_vref lt 1.15 or $op_vref gt 1.25
+  echo "loop: the operating point is not the working state"
+  quit
+end
+
 alter vinj ac=1
 ac dec 20 1 1g
 let vd1 = v(amp_out)
@@ -34,6 +46,13 @@ meas ac dc_gain_db find gain_db at=1
 meas ac ugf_hz when gain_db=0
 meas ac phase_ugf find phase_deg when gain_db=0
 let pm_deg = 180 + phase_ugf
+set loop_gain = $&dc_gain_db
+
+* A loop that has lost its gain (an amplifier stage out of saturation) can still show a margin.
+if $loop_gain lt 60
+  echo "loop: DC loop gain below 60 dB, not the working loop"
+  quit
+end
 print pm_deg
 echo "netlist: schematic (spice/lawseg.spice with estimated wire loads)"
 .endc

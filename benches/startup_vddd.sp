@@ -17,13 +17,42 @@ xload vref vdd 0 vref_load
 .control
 save v(vref)
 
-* VDDD 50 US LATE
+* FINAL VALUES FROM DC
+* The programmed pair for the late ramp, and the default pair (128, 1024) for the absent case. The
+* default pair's value is taken with vddd present and the pair driven, so a shifter that mismatch
+* decides shows as an error.
 alterparam ramp=0
 reset
 op
 let final_v = v(vref)
 print final_v
 set final = $&final_v
+alterparam r0code=128
+alterparam tapcode=1024
+reset
+op
+let absent_final_v = v(vref)
+print absent_final_v
+set absent_final = $&absent_final_v
+
+* WORKING STATE AND PAIR
+* Both must be working states, and the pairs must lie well over the 1.2 mV settling band apart, so
+* that a ramp that kept the wrong pair cannot settle into the band.
+let pair_gap_mv = abs($final - $absent_final)*1000
+set pair_gap = $&pair_gap_mv
+print pair_gap_mv
+if $final lt 1.15 or $final gt 1.25 or $absent_final lt 1.15 or $absent_final gt 1.25
+  echo "startup_vddd: a DC solution is not the working state"
+  quit
+end
+if $pair_gap lt 3.6
+  echo "startup_vddd: the two pairs are too close to tell apart"
+  quit
+end
+
+* VDDD 50 US LATE
+alterparam r0code=136
+alterparam tapcode=1000
 alterparam ramp=1
 reset
 * reset drops the save list, so the deck names again the only vector that it reads.
@@ -36,22 +65,9 @@ let end_late_v = v(vref)[length(time)-1]
 print settle_late_us end_late_v
 
 * VDDD ABSENT
-* The codes must rest at the default pair (128, 1024). Its DC value is taken with vddd present and
-* the pair driven, so a shifter that mismatch decides shows as an error.
-alterparam ramp=0
-alterparam r0code=128
-alterparam tapcode=1024
-reset
-op
-let absent_final_v = v(vref)
-print absent_final_v
-set absent_final = $&absent_final_v
-alterparam ramp=1
+* The codes must rest at the default pair.
 alterparam vddd_on=0
-alterparam r0code=136
-alterparam tapcode=1000
 reset
-* reset drops the save list, so the deck names again the only vector that it reads.
 save v(vref)
 tran 50n 120u uic
 let err = abs(v(vref) - $absent_final)/$absent_final

@@ -100,9 +100,12 @@ end of the table.
        the last value of the run.
      - serious
      - The start-up benches take the final value from a DC solution at the same codes, started with Q1
-       and Q2 conducting (node sets on A and Q2's node). A final value outside 1.15 to 1.25 V gives
-       1000 us, and the settling time is the last moment the run lies more than 0.1 % from the final
-       value, so a run that ends in the false state reports its full length.
+       and Q2 conducting (node sets on A and Q2's node). In startup and startup_offset a final value
+       outside 1.15 to 1.25 V gives 1000 us. startup_vddd prints no figure when either of its two DC
+       values lies outside that window, or when its programmed and default pairs lie less than 3.6 mV
+       apart (three settling bands), so a ramp that kept the wrong pair cannot settle into the band.
+       The settling time is the last moment the run lies more than 0.1 % from the final value, so a
+       run that ends in the false state reports its full length.
      - Benches ``startup``, ``startup_offset`` and ``startup_vddd`` at every corner.
    * - 14
      - Start-up was never run with the mismatch that makes the false state a trap (8 mV of tap above A).
@@ -142,8 +145,9 @@ end of the table.
      - psrr and loop run at ngspice's default tolerances (psrr_dc, psrr_10k and rout did not move in
        any printed digit). The start-up decks and the system deck keep reltol=1e-4, because their
        rows judge a 1.2 mV settling band.
-     - Each deck's options line. The trim session's own tolerances are not changed yet, because the
-       trim bench is not in sign-off (pending list).
+     - Each deck's options line. The trim session (lawseg/ngspice.py) now keeps reltol=1e-4 with the
+       default vntol, abstol and gmin; its pytest cases, a failed operating point among them, pass.
+       The trim bench itself is not in sign-off (pending list).
    * - 19
      - Each shifter had its own vddd detector, ratioed against vdd, whose trip at ss, -40 C and 3.6 V
        sat near 1.05 to 1.1 V against vddd's 1.08 V minimum, and the latch pull-downs were about as
@@ -169,3 +173,28 @@ end of the table.
        default. The code-step transient at tt (system bench) stops within 1 ns of the first tap step
        with self-heating off, as it did with the kit's default on the netlist before this change, so
        that half of the check is open (pending list).
+   * - 21
+     - psrr and loop judged whatever operating point they found, so a false state (Q1 and Q2 off) or an
+       amplifier stage out of saturation could still print a margin or a rejection.
+     - serious
+     - Both decks print no figure unless the operating point's vref lies within 1.15 to 1.25 V, and
+       loop also needs a DC loop gain of at least 60 dB.
+     - psrr and loop at tt, slow_cold and fast_hot (``signoff sim``, schematic): vref 1.2128, 1.2133
+       and 1.2067 V, DC loop gain 106.0, 108.1 and 99.5 dB, figures unchanged.
+   * - 22
+     - Mirror headroom at 3.0 V and -40 C and the start-up sense npn's collector-emitter voltage were
+       not printed, so neither the 1.0 V limit on every npn nor the mirror's saturation was shown.
+     - serious
+     - The psrr deck prints the source-drain voltage above saturation of every mirror and cascode
+       device of the core, and the sense npn's VCE (Q1 and Q2 are diodes). Project rows
+       ``mirror_headroom`` (at least 100 mV) and ``sense_vce`` (at most 1.0 V).
+     - psrr at every corner (``signoff sim``, schematic): smallest headroom 435, 406 and 479 mV
+       (tt, slow_cold, fast_hot, each in the output leg's mirror device), sense VCE 0.74,
+       0.66 and 0.83 V.
+   * - 23
+     - The load that vref may take was not written down, although each nA of load moves vref by about
+       0.2 mV.
+     - minor
+     - The README's port table states gate loads only, at most 0.5 nA in total at 125 C, and the load
+       that every bench puts on vref (one nmos gate of 10 um by 2 um and 1 pF of wiring).
+     - The benches' load subcircuit, which all transistor benches include.

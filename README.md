@@ -34,6 +34,23 @@ controller presents the pair of the interval that the chip's temperature code po
 | segment_ctrl | rtl/segment_ctrl.sv | Table, commit check, hysteresis and the stepped walk of the presented pair |
 | trim procedure | lawseg/trim.py | Production trim, steps 1 to 7, on a measurement object |
 
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters' input side |
+| vss | ground | 0 V | |
+| vref | output | 1.200 V after trim | unbuffered tap of the R3/R4 string, about 160 kohm source resistance, 11.6 pF of cmim inside the macro (at least 10 pF at every corner) |
+| r0_code[7:0] | input | vddd logic | R0 tap, 128 is the design value |
+| tap_code[10:0] | input | vddd logic | output tap, 1024 is the design value |
+
+vref takes gate loads only, at most 0.5 nA in total at 125 C, because each nA moves it by about
+0.2 mV. The benches load it with the input pair of a regulator error amplifier (one sg13_hv nmos
+gate of 10 um by 2 um) and 1 pF of wiring, and every start-up figure below holds for that load. More
+capacitance slows the output's own settling by about 160 kohm times the added capacitance. While
+vddd is below the detector's trip, the shifters present the default pair (128, 1024).
+
 ## Results
 
 Every figure below comes from the schematic netlist (the seven leaf blocks of spice/ with the
@@ -47,7 +64,9 @@ signoff/lawseg.toml).
 | PSRR at 10 kHz (psrr_10k_db, stretch) | at least 40 dB | 22.8, 23.6 and 21.6 dB, missed | the same runs |
 | Output resistance (rout_kohm) | | 183, 172 and 206 kohm | the same runs |
 | Phase margin (pm_deg) | at least 50 deg | 88.0 deg at tt (unity gain at 647 kHz), 91.4 deg at slow_cold (762 kHz), 87.6 deg at fast_hot (512 kHz) | `signoff sim` of the loop bench, schematic |
-| DC loop gain (dc_gain_db) | | 106.0, 108.1 and 99.5 dB | the same runs |
+| DC loop gain (dc_gain_db) | at least 60 dB, or the deck prints no margin | 106.0, 108.1 and 99.5 dB | the same runs |
+| Mirror headroom (mirror_headroom_mv) | at least 100 mV | 435 mV at tt, 406 mV at slow_cold, 479 mV at fast_hot, each in the output leg's mirror device | `signoff sim` of the psrr bench, schematic |
+| Start-up sense npn VCE (sense_vce_v) | at most 1.0 V | 0.74 V at tt, 0.66 V at slow_cold, 0.83 V at fast_hot | the same runs |
 | vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.5 us at fast_hot | `signoff sim` of the startup_vddd bench with the shared vddd detector, schematic |
 | vddd absent (settle_absent_us) | at most 100 us | 19.2 us at tt, 26.2 us at slow_cold, 27.5 us at fast_hot | the same runs |
 | Shifter bits off their value (wrong_bits_ramp, wrong_bits_trip, wrong_bits_absent) | 0 | 0 in each case, at every corner and at 3.0 and 3.6 V | `signoff sim` of the shifter bench, schematic |
