@@ -218,3 +218,69 @@ pmos diodes and a long nmos sink, tested alone in a vdd sweep with vddd at 1.08 
 of 1.39 V (slow_cold, 125 C) to 2.30 V (slow_cold, -40 C): too wide for the 3.0 V minimum and too
 low when hot, so it was not put in the netlist. The stopped runs stand in the pending list with
 their stop times.
+
+Two later tries, each a ``signoff sim`` round of startup and startup_offset at the three corners and
+both temperature ends (12 runs, schematic):
+
+- vddd delayed in the decks to rise from 7.5 to 9 us (a bench change only, to see what a late
+  release gives): all 12 ramps ran to their end, settling in 19.7 to 41.0 us (startup) and 21.4 to
+  39.2 us (startup_offset).
+- The same late release built into the detector, as a delay of several microseconds (a long pmos
+  charging 1 pF) between its trip and the force line: the operating point failed at 6 of the 12 runs,
+  and 5 of the 6 ramps whose operating point solved stopped at 12.3 to 18.1 us, after vdd had reached
+  its final value, while the late-vddd ramps of startup_vddd, which release at full vdd, run through.
+  The shifter rows stayed met. On the detector and shifters alone, the release on that ramp came at
+  12.4 to 18.2 us, so the stops match the release. With a conductance from every detector node to
+  vss standing in for gmin stepping, force stayed asserted down to 3e-7 S (against 1e-5 S without
+  the delay), because only the 0.25 uA pmos drives the delay node, so the shifters flip late in the
+  stepping, as with the vdd detector. On a 1 ms ramp the fixed delay released at vdd 1.3 to 2.1 V.
+  The delay was not kept.
+
+So a late release alone is not the cure, and small changes to the detector move operating-point and
+ramp failures between corners. The whole-netlist solve is fragile in a way that we have not found
+(see also "Code steps in the whole netlist").
+
+Code steps in the whole netlist
+-------------------------------
+
+*Seen:* the system bench's level search stops with 'timestep too small' a few ns after its first
+tap-code step at tt (``signoff sim``, schematic), and at fast_hot after the R0-code step. A copy
+that ramps from zero with uic and steps tap bit 7 at 20 us (1024 to 1152, 20 ns edge through
+2 kohm) reproduces it in about 4 minutes: the last accepted point is at 20.006 us, when only the
+shifter's 1.2 V input inverter has begun to move (its input at 0.36 V), and Newton then fails at
+every step size down to 1e-20 s. With a 200 ns edge it stops at 20.084 us (input at 0.5 V). On
+copies of that deck:
+
+- stopped: a tap string of ideal resistors with the real switch tree, 2 fF on each of the tree's
+  2046 inner nodes, ``itl4=200``, ``gmin=1e-10``, ``rshunt=1e10``, Sparse instead of KLU, and a copy
+  of the kit's PSP model whose induced-gate-noise node has its conductance held between 1e-12 and
+  1 S;
+- passed: the tap string replaced by its two resistances with 1.3 pF on each code line (39 s),
+  the stepped shifter's outputs taken off the tree, a dummy breakpoint at 20 us with no code step,
+  and ``cshunt=1f`` (1 fF from every node to ground). In the full system bench, ``cshunt=1f`` let the
+  tap step pass but stopped 6 ns after the R0-code step at 70 us.
+
+*Cause:* not found. The stop needs the switch tree on the stepped shifter's outputs, and comes before
+any node of the tree has moved, so it looks like an ill-conditioned solve rather than a fast event.
+
+*Fix:* none yet. cshunt was not kept (it only moved the stop to the next step). system_typical,
+system and supply_current stand in the pending list.
+
+vdd detector that broke the operating point
+-------------------------------------------
+
+*Seen:* a first repair for the release during the supply ramp held the release until a vdd detector
+(a bandgap comparator of one npn13G2 against eight on a rhigh divider, with hysteresis) saw vdd
+above about 2.7 V. Alone it tripped at 2.665 to 2.701 V at every corner and temperature end, and
+the shifter rows stayed met. In the whole netlist the operating point at full supply failed in gmin
+and source stepping at three of six startup runs and four of four startup_offset runs that had
+started (``signoff sim``, schematic), and one ramp stopped at 3.21 us, before any release (startup,
+fast_hot, 125 C). A nodeset inside the detector cured one corner only. Its review found a 137 mV
+sigma of the rising trip under mismatch (slow_cold, -40 C, 160 seeds), so that about one part in
+a thousand would never release at 3.0 V, and a false release after a fast brown-out.
+
+*Cause:* the comparator resolves late in gmin stepping and then flips all nineteen shifters, and its
+offset comes mostly from the small nmos turnaround and the single npn.
+
+*Fix:* the detector was not kept, and the release is delayed instead (see "Release during the
+supply ramp"). A later vdd detector needs a single DC solution and a smaller offset.
