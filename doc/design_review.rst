@@ -198,3 +198,12 @@ end of the table.
      - The README's port table states gate loads only, at most 0.5 nA in total at 125 C, and the load
        that every bench puts on vref (one nmos gate of 10 um by 2 um and 1 pF of wiring).
      - The benches' load subcircuit, which all transistor benches include.
+   * - 24
+     - The tap range was not centred: the default pair gave 1.21279 V at tt, so only about 81 mV of
+       range lay above the untrimmed level.
+     - serious
+     - R4 at tap 1024 scaled by 1.200/1.21279 to 127.7 kohm, with the 160 kohm total kept (80 fixed
+       segments of 1766 ohm, 67 of them in R4).
+     - System bench's level search (``signoff sim``, schematic): 1.19988 V at tt, 1.20433 V at
+       slow_cold and 1.19825 V at fast_hot at the default pair. The tap margins at every corner and
+       sample come from the trim bench, which is not in sign-off yet (pending list).

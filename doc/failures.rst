@@ -237,7 +237,9 @@ both temperature ends (12 runs, schematic):
   The delay was not kept.
 
 So a late release alone is not the cure, and small changes to the detector move operating-point and
-ramp failures between corners. The whole-netlist solve is fragile in a way that we have not found
+ramp failures between corners. Centring R4 (72 fixed segments of the tap string became 80 shorter
+ones) moved them too: startup now runs to its end at tt at both ends and stops at slow_cold at both
+ends, where it passed before. The whole-netlist solve is fragile in a way that we have not found
 (see also "Code steps in the whole netlist").
 
 Code steps in the whole netlist

@@ -25,11 +25,13 @@ TAP_BITS = 11
 TAP_UNIT_OHM = 9.14
 TAP_UNIT_W_UM = 4.0
 TAP_TOTAL_OHM = 160e3
-TAP_R4_MID_OHM = 129e3
+# The first cut's 129 kohm gave 1.21279 V at the default pair at tt (system bench's level search),
+# so R4 at tap 1024 is scaled by 1.200/1.21279 to centre the tap range on the untrimmed level.
+TAP_R4_MID_OHM = 127.7e3
 FIXED_W_UM = 2.0
-SEGMENT_NOTE = "about 2 kohm, the same segment in R3 and R4"
-R4_SEGMENTS = 61
-R3_SEGMENTS = 11
+SEGMENT_NOTE = "about 1.8 kohm, the same segment in R3 and R4"
+R4_SEGMENTS = 67
+R3_SEGMENTS = 13
 CMIM_UNITS = 4
 CMIM_SIDE_UM = 44.0
 

@@ -60,23 +60,23 @@ signoff/lawseg.toml).
 
 | Figure | Limit | Value | Run and netlist |
 |---|---|---|---|
-| DC PSRR (psrr_dc_db) | at least 50 dB | 91.2 dB at tt, 91.1 dB at slow_cold, 88.9 dB at fast_hot | `signoff sim` of the psrr bench, schematic |
-| PSRR at 10 kHz (psrr_10k_db, stretch) | at least 40 dB | 22.8, 23.6 and 21.6 dB, missed | the same runs |
-| Output resistance (rout_kohm) | | 183, 172 and 206 kohm | the same runs |
+| DC PSRR (psrr_dc_db) | at least 50 dB | 91.3 dB at tt, 91.2 dB at slow_cold, 88.9 dB at fast_hot | `signoff sim` of the psrr bench, schematic |
+| PSRR at 10 kHz (psrr_10k_db, stretch) | at least 40 dB | 22.9, 23.7 and 21.7 dB, missed | the same runs |
+| Output resistance (rout_kohm) | | 182, 170 and 204 kohm | the same runs |
 | Phase margin (pm_deg) | at least 50 deg | 88.0 deg at tt (unity gain at 647 kHz), 91.4 deg at slow_cold (762 kHz), 87.6 deg at fast_hot (512 kHz) | `signoff sim` of the loop bench, schematic |
 | DC loop gain (dc_gain_db) | at least 60 dB, or the deck prints no margin | 106.0, 108.1 and 99.5 dB | the same runs |
 | Mirror headroom (mirror_headroom_mv) | at least 100 mV | 435 mV at tt, 406 mV at slow_cold, 479 mV at fast_hot, each in the output leg's mirror device | `signoff sim` of the psrr bench, schematic |
 | Start-up sense npn VCE (sense_vce_v) | at most 1.0 V | 0.74 V at tt, 0.66 V at slow_cold, 0.83 V at fast_hot | the same runs |
-| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.5 us at fast_hot | `signoff sim` of the startup_vddd bench with the shared vddd detector, schematic |
-| vddd absent (settle_absent_us) | at most 100 us | 19.2 us at tt, 26.2 us at slow_cold, 27.5 us at fast_hot | the same runs |
+| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.4 us at fast_hot | `signoff sim` of the startup_vddd bench with the shared vddd detector, schematic |
+| vddd absent (settle_absent_us) | at most 100 us | 17.8 us at tt, 25.9 us at slow_cold, 27.5 us at fast_hot | the same runs |
 | Shifter bits off their value (wrong_bits_ramp, wrong_bits_trip, wrong_bits_absent) | 0 | 0 in each case, at every corner and at 3.0 and 3.6 V | `signoff sim` of the shifter bench, schematic |
 | Detector's rising trip (trip_rise_v) | at most 0.98 V | 0.62 to 0.86 V (0.86 V at slow_cold, 3.6 V); 73 to 122 mV of hysteresis | the same runs |
 | Latch pull-down over cross-coupled pmos at the rising trip (latch_ratio_trip) | at least 3 | 4.16 to 5.28 (4.76 at slow_cold, 3.6 V) | the same runs |
-| Start-up from a 10 us ramp (settle_us) | at most 100 us | 26.1 us (slow_cold, -40 C), 41.1 us (slow_cold, 125 C), 27.5 us (fast_hot, 125 C); the other three ramps stop (pending list) | `signoff sim` of the startup bench, schematic |
-| Start-up with the adverse 8 mV offset (settle_us) | at most 100 us | 21.5 us (tt, -40 C), 21.4 us (fast_hot, -40 C); the other four ramps stop (pending list) | `signoff sim` of the startup_offset bench, schematic |
-| vref at (128, 1024), 27 C, 3.3 V | | 1.21279 V (tt), 1.21735 V (slow_cold), 1.21106 V (fast_hot) | system bench's level-search transient, `signoff sim`, schematic |
-| vref at (136, 1000), DC | | 1.20344 V (tt, -40 C), 1.19953 V (tt, 125 C), 1.20661 V (slow_cold, -40 C), 1.20669 V (slow_cold, 125 C), 1.20258 V (fast_hot, -40 C), 1.19591 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
-| vref with the kit's npn self-heating instead of none, DC at (136, 1000) | | 77 uV lower (slow_cold, -40 C), 82 uV lower (tt, 27 C) | copies of the startup_vddd operating point, schematic |
+| Start-up from a 10 us ramp (settle_us) | at most 100 us | 19.7 us (tt, -40 C), 25.3 us (tt, 125 C), 27.5 us (fast_hot, 125 C); the other three ramps stop (pending list) | `signoff sim` of the startup bench, schematic |
+| Start-up with the adverse 8 mV offset (settle_us) | at most 100 us | 21.6 us (tt, -40 C), 28.8 us (fast_hot, 125 C); the other four ramps stop or have no operating point (pending list) | `signoff sim` of the startup_offset bench, schematic |
+| vref at the default pair (128, 1024), 27 C | | 1.19988 V (tt, 3.3 V), 1.20433 V (slow_cold, 3.0 V), 1.19825 V (fast_hot, 3.6 V), with R4 at tap 1024 centred on 1.200 V at tt | system bench's level-search transient, `signoff sim`, schematic |
+| vref at (136, 1000), DC | | 1.19061 V (tt, -40 C), 1.18674 V (tt, 125 C), 1.19368 V (slow_cold, -40 C), 1.19376 V (slow_cold, 125 C), 1.18984 V (fast_hot, -40 C), 1.18324 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
+| vref with the kit's npn self-heating instead of none, DC at (136, 1000) | | 77 uV lower (slow_cold, -40 C), 82 uV lower (tt, 27 C) | copies of the startup_vddd operating point, schematic, before R4 was centred |
 | Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | `signoff sim` of the logic bench, Icarus |
 | System, trim | | see the pending list | |
 
