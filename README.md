@@ -135,8 +135,8 @@ at times), schematic netlist; a run's time includes any wait for a free core.
 | Figure | Value | Source |
 |---|---|---|
 | Worst case of sign-off | 442 CPU-min, 55 min on 8 cores (221 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 107 CPU-min, about 13 min on 8 cores and 53 min on 2 (psrr 4.2, loop 3.9, startup 24.6, startup_offset 23.3, startup_vddd 36.7, system 8.8, shifter 5.2); slowest runs 1.6, 1.4, 6.2, 6.6, 12.8, 3.4 and 0.9 min; SIGNOFF OPEN, 11 of 26 items passed | CI sign-off run of commit afb4f2f on a clean clone (with the main job running beside it on one core), ci_budget.py |
-| Whole CI (`.ci/run`, empty HOME, clean clone) | 19 minutes (95 CPU-min of user time), exit 0; 17 minutes on commit db66aba with nothing beside it | the same CI run |
+| Measured bench runs of sign-off | 84 CPU-min, about 11 min on 8 cores and 42 min on 2 (psrr 3.3, loop 3.3, startup 18.0, startup_offset 17.9, startup_vddd 29.5, system 7.8, shifter 4.4); slowest runs 1.4, 1.1, 5.0, 5.0, 10.5, 3.1 and 0.7 min; SIGNOFF OPEN, 13 of 28 items passed | CI sign-off run of commit fa3326a on a clean clone, ci_budget.py |
+| Whole CI (`.ci/run`, empty HOME, clean clone) | 16 minutes (84 CPU-min of user time), exit 0 | the same CI run |
 | Main job (`make`, empty HOME, clean clone) | 25 minutes, exit 0, every bench at tt in turn | clean clone of commit 348ddf0 |
 | psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
 | Cold DC operating point of the whole netlist, tt, 27 C | about 20 s with KLU (595 iterations), 44 s without | `op` deck, schematic |
