@@ -137,7 +137,7 @@ at times), schematic netlist; a run's time includes any wait for a free core.
 | Worst case of sign-off | 442 CPU-min, 55 min on 8 cores (221 min on 2) | ci_budget.py on this configuration |
 | Measured bench runs of sign-off | 84 CPU-min, about 11 min on 8 cores and 42 min on 2 (psrr 3.3, loop 3.3, startup 18.0, startup_offset 17.9, startup_vddd 29.5, system 7.8, shifter 4.4); slowest runs 1.4, 1.1, 5.0, 5.0, 10.5, 3.1 and 0.7 min; SIGNOFF OPEN, 13 of 28 items passed | CI sign-off run of commit fa3326a on a clean clone, ci_budget.py |
 | Whole CI (`.ci/run`, empty HOME, clean clone) | 16 minutes (84 CPU-min of user time), exit 0 | the same CI run |
-| Main job (`make`, empty HOME, clean clone) | 25 minutes, exit 0, every bench at tt in turn | clean clone of commit 348ddf0 |
+| Main job (`make`, empty HOME, clean clone) | 24 minutes (30 CPU-min of user time), exit 0, every bench at tt in turn | clean clone of commit 6a203eb |
 | psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
 | Cold DC operating point of the whole netlist, tt, 27 C | about 20 s with KLU (595 iterations), 44 s without | `op` deck, schematic |
 | One further point inside one `dc` command | about 4.5 iterations for a temperature step, 40 for a one-bit code step | `dc` sweep, tt |
