@@ -34,6 +34,7 @@ reset
 * reset drops the save list, and without it the sense unit's base current is no vector.
 save v(vref) @q.xdut.xbody.xstart.xqs.qnpn13g2[ib]
 tran 50n 120u uic
+let end_us = time[length(time)-1]*1e6
 let err = abs(v(vref) - $final)/$final
 let outside = err gt 1e-3
 let last_outside = vecmax(time*outside)
@@ -47,7 +48,14 @@ if $final lt 1.15 or $final gt 1.25
   echo "startup: the DC solution is not the working state"
   let settle_us = 1000
 end
-print settle_us end_v leak_na
+
+* A ramp that stopped early still leaves its vectors, and its last time outside the band would
+* read as a settling time, so it prints no figure.
+if end_us lt 119.999
+  echo "startup: the ramp stopped at $&end_us us, before its end at 120 us"
+else
+  print settle_us end_v leak_na
+end
 echo "netlist: schematic (spice/lawseg.spice with estimated wire loads)"
 .endc
 .end

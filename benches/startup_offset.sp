@@ -18,11 +18,18 @@ voff tapi tap dc {offset}
 
 * reltol 1e-4: the default sets the time-step error near the 1.2 mV settling band; tighter broke the op.
 .options reltol=1e-4
-.nodeset v(xdut.a)=0.65 v(xdut.e2)=0.6
+.param node_a=0.65 node_e2=0.6
+.nodeset v(xdut.a)={node_a} v(xdut.e2)={node_e2}
 .control
 save v(vref) @q.xdut.xstart.xqs.qnpn13g2[ib]
 
 * FINAL VALUE FROM DC, SAME OFFSET
+* The node sets follow VBE at -1.4 mV/K from their 27 C values. At ff, 3.6 V and -40 C the
+* fixed 27 C values lay 100 mV below the working point, and the operating point failed.
+let node_a_v = 0.65 - 1.4m*($temp - 27)
+let node_e2_v = 0.6 - 1.4m*($temp - 27)
+alterparam node_a = $&node_a_v
+alterparam node_e2 = $&node_e2_v
 alterparam ramp=0
 reset
 op
@@ -36,6 +43,7 @@ reset
 * reset drops the save list, so the deck names again the only vector that it reads.
 save v(vref)
 tran 50n 120u uic
+let end_us = time[length(time)-1]*1e6
 let err = abs(v(vref) - $final)/$final
 let outside = err gt 1e-3
 let settle_us = vecmax(time*outside)*1e6
@@ -46,7 +54,12 @@ if $final lt 1.05 or $final gt 1.35
   echo "startup_offset: the DC solution is not the working state"
   let settle_us = 1000
 end
-print settle_us end_v
+* A ramp that stopped early prints no figure, as in the startup bench.
+if end_us lt 119.999
+  echo "startup_offset: the ramp stopped at $&end_us us, before its end at 120 us"
+else
+  print settle_us end_v
+end
 echo "netlist: schematic (spice/lawseg.spice with estimated wire loads), 8 mV at the op-amp input"
 .endc
 .end

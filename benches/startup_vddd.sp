@@ -58,11 +58,17 @@ reset
 * reset drops the save list, so the deck names again the only vector that it reads.
 save v(vref)
 tran 50n 170u uic
+let end_us = time[length(time)-1]*1e6
 let err = abs(v(vref) - $final)/$final
 let outside = err gt 1e-3
 let settle_late_us = vecmax(time*outside)*1e6
 let end_late_v = v(vref)[length(time)-1]
-print settle_late_us end_late_v
+* A ramp that stopped early prints no figure, as in the startup bench.
+if end_us lt 169.999
+  echo "startup_vddd: the late-vddd ramp stopped at $&end_us us, before its end at 170 us"
+else
+  print settle_late_us end_late_v
+end
 
 * VDDD ABSENT
 * The codes must rest at the default pair.
@@ -70,11 +76,16 @@ alterparam vddd_on=0
 reset
 save v(vref)
 tran 50n 120u uic
+let end_us = time[length(time)-1]*1e6
 let err = abs(v(vref) - $absent_final)/$absent_final
 let outside = err gt 1e-3
 let settle_absent_us = vecmax(time*outside)*1e6
 let end_absent_v = v(vref)[length(time)-1]
-print settle_absent_us end_absent_v
+if end_us lt 119.999
+  echo "startup_vddd: the vddd-absent ramp stopped at $&end_us us, before its end at 120 us"
+else
+  print settle_absent_us end_absent_v
+end
 echo "netlist: schematic (spice/lawseg.spice with estimated wire loads)"
 .endc
 .end

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,16 +8,35 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from lawseg.ngspice import FAILURE  # noqa: E402
 from lawseg.trim_bench import build_deck  # noqa: E402
 
-COSIM = ROOT / "build/logic/lawseg_cosim.vvp"
-CLOCK_HZ = 1e6
-WALK_CLOCKS = 8
+COSIM = ROOT / "build/logic/lawseg_walk.vvp"
 BOUNDARIES_C = (-25, 0, 25, 55, 85, 110)
-HOME_R0, NEXT_R0 = 128, 120
-T_RESET = 14e-6
-T_UP, T_DOWN, T_END = 60e-6, 150e-6, 240e-6
+HOME_R0, NEXT_R0 = 128, 126
 HOME_TEMP_CODE, NEXT_TEMP_CODE = 27 + 64, 58 + 64
+T_SETTLE = 2e-6
+
+# SCHEDULE
+# The controller's clock starts at 40 us, once the supply ramp and the start-up have settled at
+# every corner (the start-up benches settle within 41 us), so no controller event falls where the
+# solver is still rejecting steps. The table is valid about 18 clocks after reset. The walk from
+# the default pair to the home pair takes up to five steps of eight clocks at slow_cold, so the
+# interval change waits until 108 us. The two intervals differ by two R0 codes, one of them the
+# carry from 128 to 127 that flips every R0 bit. Their walk takes at most 17 us, which leaves at
+# least 13 us of settling before the next change and before the end.
+T_CLOCK, T_RESET = 40e-6, 42e-6
+T_UP, T_DOWN, T_END = 108e-6, 138e-6, 168e-6
+
+# A failed measurement prints an error or "failed!" and keeps no value, and a vector that an
+# expression needs may be missing after it.
+DECK_FAILURE = re.compile(FAILURE.pattern + r"|failed!|is not available|out of interval", re.IGNORECASE | re.MULTILINE)
+
+# d_cosim cannot step back in time. When the analog solver rejects a time step that holds a
+# controller event, the Icarus shim prints this line and waits until analog time catches up.
+# An output lost that way would show in the presented pairs, which the bench checks at every
+# phase of the walk, so these lines are counted and printed rather than failing the run.
+REVERSAL = re.compile(r"^Error: time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI!$", re.MULTILINE)
 
 
 def environment(name, kind=str):
@@ -27,64 +47,82 @@ def environment(name, kind=str):
 
 
 # LEVEL SEARCH
-# A DC operating point of the whole netlist takes from one minute to far longer, so the level is
-# found in one transient. vref is proportional to R4 at the chosen tap, whatever the R0 code, so one
-# tap step measured at the home pair gives the tap of 1.200 V for both pairs.
-SEARCH_TAPS = (1024, 1152)
-SEARCH_STATES = ((HOME_R0, SEARCH_TAPS[0], 50e-6), (HOME_R0, SEARCH_TAPS[1], 20e-6), (NEXT_R0, SEARCH_TAPS[0], 30e-6))
-EDGE = 20e-9
+# vref is the voltage of the selected tap, since the tree carries no DC current, and the taps
+# are uniform rsil units, so one operating point at tap 1024 gives both its level and the gain
+# of one tap step. Each pair is one operating point from the core's nodeset in the fixture.
+SEARCH_TAP = 1024
+GAIN_TAPS = (1024, 1152)
+
+
+def run_deck(folder, name, text, reversals=False):
+    """Run one deck in the bench folder and return its output, failing on any ngspice error."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if reversals:
+        output = REVERSAL.sub("", output)
+    found = DECK_FAILURE.search(output)
+    if done.returncode != 0 or found:
+        reason = f"'{found.group(0).strip()}'" if found else f"exit status {done.returncode}"
+        stopped = re.search(r"^end_us\s*=\s*(\S+)", done.stdout, re.MULTILINE)
+        if stopped:
+            reason += f", last time point {float(stopped.group(1)):.4f} us"
+        raise SystemExit(f"system: {name} failed ({reason}), see {folder / (name + '.log')}")
+    return done.stdout
+
+
+def figures(output, names):
+    """Values printed as 'name = number', for exactly the names asked for."""
+    values = {}
+    for line in output.split("\n"):
+        words = line.split()
+        if len(words) >= 3 and words[0] in names and words[1] == "=":
+            values[words[0]] = float(words[2])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SystemExit(f"system: no value printed for {', '.join(missing)}")
+    return values
+
+
+def code_sources(r0_code, tap_code, vddd):
+    lines = [f"vr0_{bit} r0d{bit} 0 dc {vddd * ((r0_code >> bit) & 1)}" for bit in range(8)]
+    return lines + [f"vtap_{bit} tapd{bit} 0 dc {vddd * ((tap_code >> bit) & 1)}" for bit in range(11)]
 
 
 def search_deck(header, netlist, vdd, vddd):
     fixture = (ROOT / "benches/trim_fixture.sp").read_text().splitlines()
-    lines = [line for line in fixture if not line.startswith(("vr0_", "vtap_", "vsup", "vlog", ".nodeset"))]
+    lines = [line for line in fixture if not line.startswith(("vr0_", "vtap_", "vsup", "vlog"))]
     lines = build_deck(header, netlist, "\n".join(lines), "lawseg level search").splitlines()
-    lines += [f"vsup vdd 0 pwl(0 0 10u {vdd})", f"vlog vddd 0 pwl(0 0 10u {vddd})"]
-    for prefix, count, field in (("r0", 8, 0), ("tap", 11, 1)):
-        for bit in range(count):
-            points, time = [], 0.0
-            for index, state in enumerate(SEARCH_STATES):
-                level = vddd * ((state[field] >> bit) & 1)
-                points.append(f"{time + (EDGE if index else 0):.9g} {level}")
-                time += state[2]
-                points.append(f"{time:.9g} {level}")
-            lines.append(f"v{prefix}_{bit} {prefix}d{bit} 0 pwl({' '.join(points)})")
-    ends, time = [], 0.0
-    for state in SEARCH_STATES:
-        time += state[2]
-        ends.append(time)
-    # reltol 1e-4 keeps the time-step error well below the level steps that the search reads. The ramp
-    # starts from zero with uic, which is the state of a ramp from zero.
-    lines += [".options method=gear reltol=1e-4", ".control", "save v(vref)", f"tran 100n {ends[-1]:.9g} uic"]
-    for index, end in enumerate(ends):
-        lines.append(f"meas tran level_{index} avg v(vref) from={end - 2e-6:.9g} to={end:.9g}")
-    lines += [".endc", ".end"]
+    lines += [f"vsup vdd 0 dc {vdd}", f"vlog vddd 0 dc {vddd}"] + code_sources(HOME_R0, SEARCH_TAP, vddd)
+    taps = [f"v(xdut.xbody.xtap.t{tap})" for tap in GAIN_TAPS]
+    lines += [".options reltol=1e-4", ".control", "op", "let level_home = v(vref)",
+              f"let gain_home = ({taps[1]}/{taps[0]} - 1)/{GAIN_TAPS[1] - GAIN_TAPS[0]}",
+              "print level_home gain_home"]
+    for bit in range(8):
+        if (HOME_R0 >> bit) & 1 != (NEXT_R0 >> bit) & 1:
+            lines.append(f"alter vr0_{bit} dc = {vddd * ((NEXT_R0 >> bit) & 1)}")
+    lines += ["op", "let level_next = v(vref)", "print level_next", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def level_search(folder, header, netlist, vdd, vddd):
     """Taps that give 1.200 V at the bench's temperature and supply, for both pairs of the interval change."""
-    (folder / "level_search.sp").write_text(search_deck(header, netlist, vdd, vddd))
-    done = subprocess.run(["ngspice", "-b", "level_search.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "level_search.log").write_text(done.stdout + done.stderr)
-    levels = {}
-    for line in done.stdout.split("\n"):
-        words = line.split()
-        if len(words) >= 3 and words[0].startswith("level_") and words[1] == "=":
-            levels[int(words[0][6:])] = float(words[2])
-    if done.returncode != 0 or sorted(levels) != [0, 1, 2]:
-        raise SystemExit(f"system: the level search failed, see {folder / 'level_search.log'}")
-    home, stepped, other = levels[0], levels[1], levels[2]
-    gain = (stepped / home - 1) / (SEARCH_TAPS[1] - SEARCH_TAPS[0])
+    output = run_deck(folder, "level_search", search_deck(header, netlist, vdd, vddd))
+    values = figures(output, ("level_home", "gain_home", "level_next"))
+    gain = values["gain_home"]
     if not gain > 0:
-        raise SystemExit(f"system: vref does not rise with the tap code ({home:.6f} V to {stepped:.6f} V)")
+        raise SystemExit(f"system: the tap string does not rise with the tap code (gain {gain:.3g} a step)")
     taps = {}
-    for r0_code, volts in ((HOME_R0, home), (NEXT_R0, other)):
-        tap = round(SEARCH_TAPS[0] + (1.200 / volts - 1) / gain)
+    for r0_code, volts in ((HOME_R0, values["level_home"]), (NEXT_R0, values["level_next"])):
+        # Outside this window the core sits in a false state, and no tap can give a level.
+        if not 1.15 <= volts <= 1.25:
+            raise SystemExit(f"system: R0 code {r0_code} gives {volts:.6f} V at tap {SEARCH_TAP}, no working state")
+        tap = round(SEARCH_TAP + (1.200 / volts - 1) / gain)
         if not 0 <= tap <= 2047:
             raise SystemExit(f"system: the tap range ends before 1.200 V at R0 code {r0_code}")
         taps[r0_code] = tap
-        print(f"level search: R0 code {r0_code}, {volts:.6f} V at tap {SEARCH_TAPS[0]}, tap {tap} for 1.200 V")
+        print(f"level search: R0 code {r0_code}, {volts:.6f} V at tap {SEARCH_TAP}, tap {tap} for 1.200 V")
     print(f"search_gain_ppm = {gain * 1e6:.4f}")
     return taps
 
@@ -103,7 +141,8 @@ def bits(value, count, prefix):
 
 
 def transient_deck(header, netlist, vdd, vddd):
-    temp_bits = bits(0, 8, "t")
+    schedule = [("clock", round(T_CLOCK * 1e9)), ("reset", round(T_RESET * 1e9)), ("up", round(T_UP * 1e9)), ("down", round(T_DOWN * 1e9)),
+                ("home", HOME_TEMP_CODE), ("next", NEXT_TEMP_CODE)]
     lines = [
         "lawseg whole circuit from a supply ramp with segment_ctrl in d_cosim",
         f".include {header}",
@@ -116,19 +155,11 @@ def transient_deck(header, netlist, vdd, vddd):
         f"vlog vddd 0 pwl(0 0 10u {vddd})",
         "",
         "* CONTROLLER",
-        '.model controller d_cosim simulation="ivlng" sim_args=["./lawseg_cosim.vvp"]',
-        "acontroller [clk rst_n " + " ".join(temp_bits) + "] [valid s2 s1 s0 "
-        + " ".join(bits(0, 8, "r")) + " " + " ".join(bits(0, 11, "p")) + "] controller",
-        f"vclk clk_a 0 pulse(0 {vddd} 0.5u 5n 5n {0.5 / CLOCK_HZ - 5e-9} {1 / CLOCK_HZ})",
-        f"vrst rst_a 0 pwl(0 0 {T_RESET} 0 {T_RESET + 20e-9} {vddd})",
-    ]
-    for index in range(8):
-        home, other = (HOME_TEMP_CODE >> index) & 1, (NEXT_TEMP_CODE >> index) & 1
-        points = [(0, home), (T_UP, home), (T_UP + 20e-9, other), (T_DOWN, other), (T_DOWN + 20e-9, home)]
-        lines.append(f"vt{index} t{index}_a 0 pwl(" + " ".join(f"{time:.9g} {level * vddd}" for time, level in points) + ")")
-    lines += [
-        "abridge [clk_a rst_a " + " ".join(f"{name}_a" for name in temp_bits) + "] [clk rst_n " + " ".join(temp_bits) + "] to_digital",
-        f".model to_digital adc_bridge in_low={0.3 * vddd} in_high={0.7 * vddd}",
+        "* Clock, reset and temperature code stay inside the cosimulation, since they reach no analog",
+        "* block and every analog clock edge would cost a time step of the whole netlist.",
+        '.model controller d_cosim simulation="ivlng" sim_args=["./lawseg_walk.vvp" '
+        + " ".join(f'"+{name}+{value}"' for name, value in schedule) + "]",
+        "acontroller null [valid s2 s1 s0 " + " ".join(bits(0, 8, "r")) + " " + " ".join(bits(0, 11, "p")) + "] controller",
         "",
         "* CODE OUTPUTS",
         "* The controller's pins become analog through 1.2 V buffers on vddd and 2 kohm, as on the chip.",
@@ -155,11 +186,15 @@ def transient_deck(header, netlist, vdd, vddd):
         "xload vref vdd 0 vref_load",
         "",
         "* reltol 1e-4: at the default the time-step error can reach about 1 mV, above the walk's steps.",
+        "* The print step of 1 us lets the solver take steps up to the clock's half period between",
+        "* events. Every code edge is a breakpoint, so the steps after it start small.",
         ".options method=gear reltol=1e-4",
         ".control",
         "save v(vref) i(vsup) i(vlog) " + " ".join(f"v({name}_d)" for name in bits(0, 8, "r") + bits(0, 11, "p") + ["valid"]),
-        f"tran 100n {T_END} uic",
-        f"meas tran vref_v find v(vref) at={T_END}",
+        f"tran 1u {T_END} uic",
+        f"meas tran vref_v avg v(vref) from={T_END - T_SETTLE} to={T_END}",
+        "let end_us = time[length(time)-1]*1e6",
+        "print end_us",
         f"meas tran idd_a avg i(vsup) from={T_END - 10e-6} to={T_END}",
         f"meas tran iddd_a avg i(vlog) from={T_END - 10e-6} to={T_END}",
         "let idd_ua = -(idd_a + iddd_a)*1e6",
@@ -217,27 +252,30 @@ def main():
         raise SystemExit(f"system: {COSIM} is missing; run make cosim")
     taps = level_search(folder, header, netlist, vdd, vddd)
     (folder / "table.hex").write_text("\n".join(f"{word:05x}" for word in table_words(taps)) + "\n")
-    link = folder / "lawseg_cosim.vvp"
+    link = folder / COSIM.name
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
-    (folder / "system.sp").write_text(transient_deck(header, netlist, vdd, vddd))
-    done = subprocess.run(["ngspice", "-b", "system.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "system.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "vref_v" not in done.stdout:
-        raise SystemExit(f"system: ngspice failed, see {folder / 'system.log'}")
-    for line in done.stdout.split("\n"):
-        if line.startswith(("vref_v", "idd_ua")):
-            print(line)
+    output = run_deck(folder, "system", transient_deck(header, netlist, vdd, vddd), reversals=True)
+    values = figures(output, ("end_us", "vref_v", "idd_ua"))
+    reversals = len(REVERSAL.findall((folder / "system.log").read_text()))
     rows = read_walk(folder / "walk.txt", vddd)
+    # A transient that stops early still leaves its vectors, so no figure counts unless it reached its end.
+    if abs(values["end_us"] - T_END * 1e6) > 1e-3 or abs(rows[-1][0] - T_END) > 1e-9:
+        raise SystemExit(f"system: the transient ended at {values['end_us']:.4f} us, before {T_END * 1e6:.0f} us")
     if not rows[-1][4]:
         raise SystemExit("system: the table was never accepted (table_valid low at the end)")
-    if rows[-1][2:4] != (HOME_R0, taps[HOME_R0]):
-        raise SystemExit(f"system: the pair at the end is {rows[-1][2:4]}, not the home pair {(HOME_R0, taps[HOME_R0])}")
+    for time, wanted in ((T_UP, HOME_R0), (T_DOWN, NEXT_R0), (T_END, HOME_R0)):
+        pair = [row for row in rows if row[0] <= time][-1][2:4]
+        if pair != (wanted, taps[wanted]):
+            raise SystemExit(f"system: the pair at {time * 1e6:.0f} us is {pair}, not {(wanted, taps[wanted])}")
     count_up, step_up, peak_up = excursion(rows, T_UP, T_DOWN)
     count_down, step_down, peak_down = excursion(rows, T_DOWN, T_END)
+    print(f"vref_v = {values['vref_v']:.7f}")
+    print(f"idd_ua = {values['idd_ua']:.3f}")
     print(f"walk_steps = {count_up + count_down}")
     print(f"largest_step_uv = {max(step_up, step_down) * 1e6:.3f}")
     print(f"peak_excursion_uv = {max(peak_up, peak_down) * 1e6:.3f}")
+    print(f"time_reversals = {reversals}")
     print(f"home_tap = {taps[HOME_R0]}")
     print(f"next_tap = {taps[NEXT_R0]}")
     print(f"netlist: schematic, {netlist} with spice/lawseg.spice and its estimated wire loads")

@@ -8,6 +8,8 @@ LOGIC_COSIM_RTL := $(LOGIC_ROOT)/rtl/lawseg_cosim.sv
 LOGIC_BENCH_VVP := $(LOGIC_BUILD)/tb_segment_ctrl.vvp
 LOGIC_RESET_VVP := $(LOGIC_BUILD)/tb_reset.vvp
 LOGIC_COSIM_VVP := $(LOGIC_BUILD)/lawseg_cosim.vvp
+LOGIC_WALK_RTL  := $(LOGIC_ROOT)/rtl/lawseg_walk.sv
+LOGIC_WALK_VVP  := $(LOGIC_BUILD)/lawseg_walk.vvp
 LOGIC_SMOKE_DIR := $(LOGIC_BUILD)/smoke
 
 IVERILOG ?= iverilog
@@ -47,7 +49,11 @@ logic-bench:
 $(LOGIC_COSIM_VVP): $(LOGIC_RTL) $(LOGIC_COSIM_RTL) | $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s lawseg_cosim -o $@ $^
 
-cosim: $(LOGIC_COSIM_VVP)
+# The system bench's controller keeps its clock, reset and temperature code inside the cosimulation.
+$(LOGIC_WALK_VVP): $(LOGIC_RTL) $(LOGIC_COSIM_RTL) $(LOGIC_WALK_RTL) | $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -s lawseg_walk -o $@ $^
+
+cosim: $(LOGIC_COSIM_VVP) $(LOGIC_WALK_VVP)
 
 cosim-smoke: $(LOGIC_COSIM_VVP)
 	mkdir -p $(LOGIC_SMOKE_DIR)
