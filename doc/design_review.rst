@@ -29,7 +29,8 @@ end of the table.
      - serious
      - R4 is 129 kohm at tap 1024 and R3 + R4 is 160 kohm.
      - Trim bench code report (tap codes and their margins), not yet run in sign-off. The system
-       bench's level search gives 1.21270 V at (128, 1024) at tt and 27 C before its transient stops.
+       bench's level search, now from operating points, gives 1.19988 V at (128, 1024) at tt and
+       27 C, 1.20436 V at slow_cold and 1.19825 V at fast_hot (``signoff sim``, schematic).
    * - 3
      - An interval change stepped vref by about 7 mV, because the tap acts at once and R0 acts through
        the core loop.
@@ -179,8 +180,9 @@ end of the table.
      - serious
      - Both decks print no figure unless the operating point's vref lies within 1.15 to 1.25 V, and
        loop also needs a DC loop gain of at least 60 dB.
-     - psrr and loop at tt, slow_cold and fast_hot (``signoff sim``, schematic): vref 1.2128, 1.2133
-       and 1.2067 V, DC loop gain 106.0, 108.1 and 99.5 dB, figures unchanged.
+     - psrr and loop at tt, slow_cold and fast_hot (``signoff run`` of a copy with the stricter step
+       control, schematic): vref 1.19988, 1.20037 and 1.19395 V at each corner's temperature, DC
+       loop gain 106.0, 108.1 and 99.5 dB.
    * - 22
      - Mirror headroom at 3.0 V and -40 C and the start-up sense npn's collector-emitter voltage were
        not printed, so neither the 1.0 V limit on every npn nor the mirror's saturation was shown.
@@ -204,6 +206,45 @@ end of the table.
      - serious
      - R4 at tap 1024 scaled by 1.200/1.21279 to 127.7 kohm, with the 160 kohm total kept (80 fixed
        segments of 1766 ohm, 67 of them in R4).
-     - System bench's level search (``signoff sim``, schematic): 1.19988 V at tt, 1.20433 V at
-       slow_cold and 1.19825 V at fast_hot at the default pair. The tap margins at every corner and
+     - System bench's level search from operating points (``signoff sim``, schematic): 1.19988 V
+       at tt, 1.20436 V at slow_cold and 1.19825 V at fast_hot at the default pair, 27 C. The tap margins at every corner and
        sample come from the trim bench, which is not in sign-off yet (pending list).
+   * - 25
+     - A transient deck printed a figure from a ramp that had stopped: settle_us is the last time
+       outside the band, so startup at slow_cold, -40 C printed 2.53 us, its stop time.
+     - serious
+     - startup, startup_offset and startup_vddd print no figure unless the last time point of each
+       transient is the end of the run, and say where the run stopped. The system bench fails on any
+       ngspice error or failed measurement in its own decks, and on a transient that did not reach
+       its end.
+     - Those benches at every corner. In the ``signoff sim`` round of this change the system bench
+       reported its stops (for example "last time point 31.5010 us" at slow_cold) and printed no
+       figure.
+   * - 26
+     - A deck that reran a stopped transient at a stricter recipe could never give a figure, because
+       signoff voids any run whose log holds an ngspice error.
+     - serious
+     - One step control for every run in the configuration's [spice] options, ``trtol=1
+       chgtol=1e-16``, chosen from whole sign-off rounds. A stop voids its run.
+     - The [spice] options line and the round recorded in the failure notes ("Stops inside one
+       switching step").
+   * - 27
+     - A run that stopped could have closed as a fault of the sign-off tool, although the trace puts
+       the trigger in the circuit (a shifter or the force line switching inside one step).
+     - serious
+     - A run that stops keeps its row unmet, with the run and the stop time in the pending list. No
+       such reason starts with 'tool:'. The cure goes to the node that switches, and a binding case
+       stands as out of reach only after three recorded attempts.
+     - The pending list and the failure notes.
+   * - 28
+     - The system run could not fit its budget: 40 minutes at tt with trtol=1 (level search 5.1, walk
+       34.9), because the level search was a transient, the 1 MHz clock was an analog source whose
+       edges cost about 30 time points a microsecond, and each of 17 code events cost 515 to 575 points.
+     - serious
+     - The level search takes two operating points from the fixture's node sets (about 1 minute). The
+       controller's clock, reset and temperature code live inside the cosimulated wrapper, and the
+       clock starts at 40 us. The two intervals differ by two R0 codes. vref_v is the mean of the last
+       2 us. With the stricter step control a code event still costs about 900 to 1,300 time points,
+       so a whole walk at slow_cold (nine events) would take about 30 minutes; the 8:1 trees of the
+       plan are the next step.
+     - The README's cost table and the system runs of the ``signoff sim`` round of this change.

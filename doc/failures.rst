@@ -103,9 +103,8 @@ Supply-ramp transient at 125 C
 passes. Gear with reltol 1e-4, ``maxord=1``, ``itl4=100``, ``gmin=1e-10``, ``rshunt=1e12`` and a
 20 ns step limit all stopped at the same time.
 
-*Cause:* not found yet. The detector of every level shifter trips near vddd = 0.6 V at the same
-moment. With 2 fF of wiring on each inner node of the level shifter the deck once passed, but not
-with the final netlist.
+*Cause:* a level shifter switching inside one time step (traced later, see "Stops inside one
+switching step"). The detector of every level shifter tripped near vddd = 0.6 V at the same moment.
 
 *Fix:* 2 fF of estimated wiring is now on every inner node of the level shifter, the core mirror, the
 op-amp and the start-up. The 125 C ramp is still open and stands in the pending list.
@@ -176,8 +175,9 @@ default self-heating; with ngspice's default reltol the ramp stopped at 1.9 us. 
 nineteen shifters alone (no core or strings) ran the same ramp through in 14 s.
 
 *Cause:* a regenerative loop with femtofarad nodes snaps in well under a nanosecond; inside the whole
-netlist, Newton found no solution for such a step at any step size. Why the small deck passes and the
-whole netlist does not was not found.
+netlist, Newton found no solution for such a step at any step size. The later trace (see "Stops inside one
+switching step") explains the difference: the diverged iterate reaches the tree and the strings,
+which the small deck does not have.
 
 *Fix:* 54 fF cmim on det, hys and ok. A copy of the deck with 50 fF on those three nodes ran through
 62 us at tt (253 s): the loop snapped in about 20 ns at vddd = 0.845 V, every shifter took its bit,
@@ -205,8 +205,9 @@ node to ground) let five of six of these ramps run on, but it stopped one that p
 them inside the strings, and it slowed the settling that the rows judge: 63.6 against 27.5 us at
 fast_hot, 125 C, and 91.3 against 41.1 us at slow_cold, 125 C.
 
-*Cause:* not found. From the moment of release Newton fails at every step size, so the stop is not
-the step control; every node of our blocks has capacitance, and no single node cured it.
+*Cause:* the release inverters and the shifters switch inside one time step, and the solver cannot
+recover from the diverged iterate (see "Stops inside one switching step"). Newton then fails at every
+step size, which is why no single node capacitance cured it.
 
 *Fix:* none yet; cshunt was not kept, because it changes the figures it would make possible. The
 late-vddd ramps, which release at the full vdd, pass at every corner, and copies of the startup ramp
@@ -262,8 +263,9 @@ copies of that deck:
   and ``cshunt=1f`` (1 fF from every node to ground). In the full system bench, ``cshunt=1f`` let the
   tap step pass but stopped 6 ns after the R0-code step at 70 us.
 
-*Cause:* not found. The stop needs the switch tree on the stepped shifter's outputs, and comes before
-any node of the tree has moved, so it looks like an ill-conditioned solve rather than a fast event.
+*Cause:* the stepped shifter switches inside one time step, and its diverged iterate is carried by
+a tree gate line into the tree and the strings (see "Stops inside one switching step"). That is why
+the stop needs the switch tree on the shifter's outputs.
 
 *Fix:* none yet. cshunt was not kept (it only moved the stop to the next step). system_typical,
 system and supply_current stand in the pending list.
@@ -286,3 +288,80 @@ offset comes mostly from the small nmos turnaround and the single npn.
 
 *Fix:* the detector was not kept, and the release is delayed instead (see "Release during the
 supply ramp"). A later vdd detector needs a single DC solution and a smaller offset.
+
+Stops inside one switching step
+-------------------------------
+
+*Seen:* on the landed options (``method=gear klu``), 7 of the 12 start-up ramps and every code step of
+the system bench stopped with 'timestep too small', each at a different time, and every change to the
+netlist moved which runs stopped. The device that the message names (a core npn, the sense npn or
+node na of the core) was never the cause. The same slow_cold, -40 C ramp stopped at 2.53 us when run to
+120 us and ran through 2.53 us when run to 4 us, so a stop depends on the exact step sequence.
+
+*Cause:* traced on copies of the whole netlist with a diagnostic build of the same ngspice release
+(45.2). The first failing step is always a level shifter, or the detector's force line, switching
+inside one time step. The PSP devices come through OSDI with no Newton voltage limiting, so the
+shifter's iterates overshoot past the rails (inb from 1.19 to -1.46 V at the second iteration, tree
+line ts7b at -18 V at the eighth). A tree gate line carries the overshoot into the tree and the
+strings, which run away (10^9 V, jmax warnings from the rsil units, then a singular matrix). ngspice
+retries each smaller step from that diverged iterate rather than from the last accepted point, so no
+cut recovers; with the last accepted solution copied back before each retry, the first retry
+converged in 3 iterations on both reproducers (a tap bit 7 step at tt, and the slow_cold, -40 C ramp).
+Sign-off runs the installed ngspice, so the cure has to come from the step control and the circuit.
+
+*Fix:* a stricter truncation-error control in the configuration's [spice] options, ``trtol=1
+chgtol=1e-16``, which keeps the steps small where nodes start to move. It lowers the odds of a stop at
+each switching event and is no guarantee. The attempts, each a whole sign-off round unless stated:
+
+- ``trtol=1`` alone (a copy of commit e14c624): 10 of 12 start-up ramps to their end; startup at tt,
+  -40 C then stopped at 3.48 us, where it had passed.
+- ``chgtol=1e-16`` alone (the same copy): all six startup ramps, five of six startup_offset ramps; the
+  system bench's level search (then a transient) stopped at its tap step at tt and slow_cold.
+- both together (the same copy): every start-up ramp, startup_vddd and level search through its
+  code steps; startup_offset at fast_hot, -40 C lost the operating point of its final value.
+- both together on this netlist (``signoff run`` of a copy, with the system bench left out and
+  other runs of ours sharing the cores): all six startup ramps (19.7 to 40.7 us), all three
+  startup_vddd runs with both cases (64.1 to 64.5 us late, 17.8 to 27.5 us absent), five of six
+  startup_offset ramps (21.6 to 38.9 us); psrr, loop and shifter figures unchanged to every printed
+  digit; 14 of 28 items passed. The fast_hot, -40 C operating point of startup_offset was then cured
+  by node sets that follow the temperature (next note).
+
+The system bench's code steps are not cured by it. At slow_cold with both settings, the walk stopped
+1 ns after its first code edge (31.5 us) with the controller's 1 ns output edges, and also with
+``trtol=1`` alone; with 20 ns output edges it ran through three code events to 50 us, but each event
+then cost about 1,300 time points (18 minutes for 50 us on a loaded machine), and a slower edge ahead
+of the code buffers is no cure at the switching node, so it was not kept. system_typical, system and
+supply_current stay in the pending list with their stop times.
+
+Operating point of the adverse-offset deck at fast_hot, -40 C
+--------------------------------------------------------------
+
+*Seen:* in every round with the stricter step control, startup_offset at ff, 3.6 V and -40 C found no
+operating point for its final value: dynamic and true gmin stepping and source stepping failed, the
+transient fallback stopped, and the node voltages were NaN after singular-matrix warnings on rsil
+nodes of R2 and the tap string.
+
+*Cause:* the deck's node sets (A at 0.65 V, Q2's node at 0.6 V) are the 27 C working point. At -40 C
+the working point is A = 0.747 V and Q2's node 0.705 V, so the first Newton iterate started about 100 mV
+below it and diverged.
+
+*Fix:* the node sets follow VBE at -1.4 mV/K from their 27 C values (``$temp`` in the deck's control
+section). A copy of the failing operating point then solved at 1.10511 V, the same value as with no
+node set at all.
+
+Default pair missing at the start of the system ramp
+----------------------------------------------------
+
+*Seen:* with the controller's clock moved into the cosimulated wrapper and started after the supply
+ramp, the system transient stopped 1 ns after the first clock edge (40.5 us at tt and fast_hot, with
+the controller still in reset), on the R0 bit 7 shifter's latch (``signoff sim``, schematic).
+
+*Cause:* the wrapper declared reset low from time 0, so the controller's asynchronous reset never saw
+a falling edge, and its code outputs stayed unknown until the first clock edge. d_cosim presents
+its outputs as zero until then, so the macro ramped up at the pair (0, 0), and the first clock
+edge flipped R0 bit 7 and tap bit 10 at once. The earlier bench, whose clock ran from 0.5 us, had
+the same fault for its first 0.5 us.
+
+*Fix:* reset starts high and falls at time 0, and the wrapper has an event at 1 ns, so d_cosim carries
+the default pair (128, 1024) to the macro from the start of the ramp. A short deck of the wrapper
+alone reads (128, 1024) at 1 us.

@@ -41,22 +41,23 @@ controller presents the pair of the interval that the chip's temperature code po
 | vdd | supply | 3.0 to 3.6 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters' input side |
 | vss | ground | 0 V | |
-| vref | output | 1.200 V after trim | unbuffered tap of the R3/R4 string, about 160 kohm source resistance, 11.6 pF of cmim inside the macro (at least 10 pF at every corner) |
+| vref | output | 1.200 V after trim | unbuffered tap of the R3/R4 string, 170 to 204 kohm source resistance (R4 and the tree), 11.6 pF of cmim inside the macro (at least 10 pF at every corner) |
 | r0_code[7:0] | input | vddd logic | R0 tap, 128 is the design value |
 | tap_code[10:0] | input | vddd logic | output tap, 1024 is the design value |
 
 vref takes gate loads only, at most 0.5 nA in total at 125 C, because each nA moves it by about
-0.2 mV. The benches load it with the input pair of a regulator error amplifier (one sg13_hv nmos
+0.2 mV. The source resistance is the psrr bench's rout_kohm: 182 kohm at tt, 170 kohm at slow_cold
+and 204 kohm at fast_hot (schematic). The benches load it with the input pair of a regulator error amplifier (one sg13_hv nmos
 gate of 10 um by 2 um) and 1 pF of wiring, and every start-up figure below holds for that load. More
-capacitance slows the output's own settling by about 160 kohm times the added capacitance. While
+capacitance slows the output's own settling by about 180 kohm times the added capacitance. While
 vddd is below the detector's trip, the shifters present the default pair (128, 1024).
 
 ## Results
 
 Every figure below comes from the schematic netlist (the seven leaf blocks of spice/ with the
 estimated wire loads of spice/lawseg.spice) and names the run that made it. Nothing here is
-extracted, and the model does not exist yet. Every run solves with KLU (the [spice] options of
-signoff/lawseg.toml).
+extracted, and the model does not exist yet. Every run solves with KLU and the stricter step control
+``trtol=1 chgtol=1e-16`` (the [spice] options of signoff/lawseg.toml).
 
 | Figure | Limit | Value | Run and netlist |
 |---|---|---|---|
@@ -67,14 +68,14 @@ signoff/lawseg.toml).
 | DC loop gain (dc_gain_db) | at least 60 dB, or the deck prints no margin | 106.0, 108.1 and 99.5 dB | the same runs |
 | Mirror headroom (mirror_headroom_mv) | at least 100 mV | 435 mV at tt, 406 mV at slow_cold, 479 mV at fast_hot, each in the output leg's mirror device | `signoff sim` of the psrr bench, schematic |
 | Start-up sense npn VCE (sense_vce_v) | at most 1.0 V | 0.74 V at tt, 0.66 V at slow_cold, 0.83 V at fast_hot | the same runs |
-| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.4 us at fast_hot | `signoff sim` of the startup_vddd bench with the shared vddd detector, schematic |
-| vddd absent (settle_absent_us) | at most 100 us | 17.8 us at tt, 25.9 us at slow_cold, 27.5 us at fast_hot | the same runs |
+| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.4 us at fast_hot | `signoff run` of a copy of this configuration with the system bench left out (the step-control round), schematic |
+| vddd absent (settle_absent_us) | at most 100 us | 17.8 us at tt, 26.0 us at slow_cold, 27.5 us at fast_hot | the same run |
 | Shifter bits off their value (wrong_bits_ramp, wrong_bits_trip, wrong_bits_absent) | 0 | 0 in each case, at every corner and at 3.0 and 3.6 V | `signoff sim` of the shifter bench, schematic |
 | Detector's rising trip (trip_rise_v) | at most 0.98 V | 0.62 to 0.86 V (0.86 V at slow_cold, 3.6 V); 73 to 122 mV of hysteresis | the same runs |
 | Latch pull-down over cross-coupled pmos at the rising trip (latch_ratio_trip) | at least 3 | 4.16 to 5.28 (4.76 at slow_cold, 3.6 V) | the same runs |
-| Start-up from a 10 us ramp (settle_us) | at most 100 us | 19.7 us (tt, -40 C), 25.3 us (tt, 125 C), 27.5 us (fast_hot, 125 C); the other three ramps stop (pending list) | `signoff sim` of the startup bench, schematic |
-| Start-up with the adverse 8 mV offset (settle_us) | at most 100 us | 21.6 us (tt, -40 C), 28.8 us (fast_hot, 125 C); the other four ramps stop or have no operating point (pending list) | `signoff sim` of the startup_offset bench, schematic |
-| vref at the default pair (128, 1024), 27 C | | 1.19988 V (tt, 3.3 V), 1.20433 V (slow_cold, 3.0 V), 1.19825 V (fast_hot, 3.6 V), with R4 at tap 1024 centred on 1.200 V at tt | system bench's level-search transient, `signoff sim`, schematic |
+| Start-up from a 10 us ramp (settle_us) | at most 100 us | 19.7 us (tt, -40 C), 25.3 us (tt, 125 C), 25.8 us (slow_cold, -40 C), 40.7 us (slow_cold, 125 C), 20.8 us (fast_hot, -40 C), 27.6 us (fast_hot, 125 C) | the step-control round, schematic |
+| Start-up with the adverse 8 mV offset (settle_us) | at most 100 us | 21.6 us (tt, -40 C), 22.8 us (tt, 125 C), 24.3 us (slow_cold, -40 C), 38.9 us (slow_cold, 125 C), 21.3 us (fast_hot, -40 C), 28.8 us (fast_hot, 125 C) | `signoff sim` of the startup_offset bench with node sets that follow the temperature, schematic |
+| vref at the default pair (128, 1024), 27 C | | 1.19988 V (tt, 3.3 V), 1.20436 V (slow_cold, 3.0 V), 1.19825 V (fast_hot, 3.6 V), with R4 at tap 1024 centred on 1.200 V at tt | system bench's level search (two operating points), `signoff sim`, schematic |
 | vref at (136, 1000), DC | | 1.19061 V (tt, -40 C), 1.18674 V (tt, 125 C), 1.19368 V (slow_cold, -40 C), 1.19376 V (slow_cold, 125 C), 1.18984 V (fast_hot, -40 C), 1.18324 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
 | vref with the kit's npn self-heating instead of none, DC at (136, 1000) | | 77 uV lower (slow_cold, -40 C), 82 uV lower (tt, 27 C) | copies of the startup_vddd operating point, schematic, before R4 was centred |
 | Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | `signoff sim` of the logic bench, Icarus |
