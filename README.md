@@ -68,13 +68,13 @@ extracted, and the model does not exist yet. Every run solves with KLU and the s
 | DC loop gain (dc_gain_db) | at least 60 dB, or the deck prints no margin | 106.0, 108.1 and 99.5 dB | the same runs |
 | Mirror headroom (mirror_headroom_mv) | at least 100 mV | 435 mV at tt, 406 mV at slow_cold, 479 mV at fast_hot, each in the output leg's mirror device | `signoff sim` of the psrr bench, schematic |
 | Start-up sense npn VCE (sense_vce_v) | at most 1.0 V | 0.74 V at tt, 0.66 V at slow_cold, 0.83 V at fast_hot | the same runs |
-| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.4 us at fast_hot | `signoff run` of a copy of this configuration with the system bench left out (the step-control round), schematic |
+| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.4 us at fast_hot | CI sign-off run of commit f47b66b on a clean clone, schematic |
 | vddd absent (settle_absent_us) | at most 100 us | 17.8 us at tt, 26.0 us at slow_cold, 27.5 us at fast_hot | the same run |
 | Shifter bits off their value (wrong_bits_ramp, wrong_bits_trip, wrong_bits_absent) | 0 | 0 in each case, at every corner and at 3.0 and 3.6 V | `signoff sim` of the shifter bench, schematic |
 | Detector's rising trip (trip_rise_v) | at most 0.98 V | 0.62 to 0.86 V (0.86 V at slow_cold, 3.6 V); 73 to 122 mV of hysteresis | the same runs |
 | Latch pull-down over cross-coupled pmos at the rising trip (latch_ratio_trip) | at least 3 | 4.16 to 5.28 (4.76 at slow_cold, 3.6 V) | the same runs |
-| Start-up from a 10 us ramp (settle_us) | at most 100 us | 19.7 us (tt, -40 C), 25.3 us (tt, 125 C), 25.8 us (slow_cold, -40 C), 40.7 us (slow_cold, 125 C), 20.8 us (fast_hot, -40 C), 27.6 us (fast_hot, 125 C) | the step-control round, schematic |
-| Start-up with the adverse 8 mV offset (settle_us) | at most 100 us | 21.6 us (tt, -40 C), 22.8 us (tt, 125 C), 24.3 us (slow_cold, -40 C), 38.9 us (slow_cold, 125 C), 21.3 us (fast_hot, -40 C), 28.8 us (fast_hot, 125 C) | `signoff sim` of the startup_offset bench with node sets that follow the temperature, schematic |
+| Start-up from a 10 us ramp (settle_us) | at most 100 us | 19.7 us (tt, -40 C), 25.3 us (tt, 125 C), 25.8 us (slow_cold, -40 C), 40.7 us (slow_cold, 125 C), 20.8 us (fast_hot, -40 C), 27.6 us (fast_hot, 125 C) | the same CI run |
+| Start-up with the adverse 8 mV offset (settle_us) | at most 100 us | 21.6 us (tt, -40 C), 22.8 us (tt, 125 C), 24.3 us (slow_cold, -40 C), 38.9 us (slow_cold, 125 C), 21.3 us (fast_hot, -40 C), 28.8 us (fast_hot, 125 C) | the same CI run, with node sets that follow the temperature |
 | vref at the default pair (128, 1024), 27 C | | 1.19988 V (tt, 3.3 V), 1.20436 V (slow_cold, 3.0 V), 1.19825 V (fast_hot, 3.6 V), with R4 at tap 1024 centred on 1.200 V at tt | system bench's level search (two operating points), `signoff sim`, schematic |
 | vref at (136, 1000), DC | | 1.19061 V (tt, -40 C), 1.18674 V (tt, 125 C), 1.19368 V (slow_cold, -40 C), 1.19376 V (slow_cold, 125 C), 1.18984 V (fast_hot, -40 C), 1.18324 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
 | vref with the kit's npn self-heating instead of none, DC at (136, 1000) | | 77 uV lower (slow_cold, -40 C), 82 uV lower (tt, 27 C) | copies of the startup_vddd operating point, schematic, before R4 was centred |
@@ -82,8 +82,12 @@ extracted, and the model does not exist yet. Every run solves with KLU and the s
 | System, trim | | see the pending list | |
 
 The sign-off run's own table (all corners) is in build/signoff/lawseg/ after `.ci/run`, and each
-run's printed figures are in its run.log there. The start-up rows where a ramp stops, and the system and trim
-rows, are not met, for the reasons in the pending list.
+run's printed figures are in its run.log there. The system and trim rows are not met, for the
+reasons in the pending list. The system bench runs the whole circuit from a supply ramp with the
+controller cosimulated in Icarus: its clock, reset and temperature code live inside the cosimulated
+wrapper (rtl/lawseg_walk.sv), the table is loaded and committed, and the temperature code crosses
+one boundary and comes back, so the presented pair walks between two intervals two R0 codes apart.
+It prints no figure from a transient that did not reach its end.
 
 Rows that are not met or not run stand in signoff/pending with their reasons.
 
@@ -118,27 +122,30 @@ and prints signoff/pending.
 Every bench carries a `minutes` bound in signoff/lawseg.toml near three times its slowest run, so a
 run that hangs ends at its bound and sign-off ends in bounded time. `python3 ../shared/tools/ci_budget.py`
 prints the worst case, every run reaching its bound, and the measured minutes of the last sign-off run.
-The bench runs below are single-thread ngspice runs with KLU, taken with `signoff sim` at all three
-corners at once on 8 cores (eight runs side by side, with a few more of our own copies beside them
-at times), schematic netlist; a run's time includes any wait for a free core.
+The bench runs below are single-thread ngspice runs with KLU and ``trtol=1 chgtol=1e-16``, taken from
+the CI sign-off run of commit f47b66b on a clean clone (eight runs side by side on 8 cores, with the
+main job's runs beside them), schematic netlist; a run's time includes any wait for a free core.
 
 | Bench | Runs in sign-off | Slowest run | Bound a run | Worst case |
 |---|---|---|---|---|
-| psrr | 3 | 2.0 min (slow_cold) | 6 min | 18 CPU-min |
-| loop | 3 | 1.6 min (tt); 4.7 min in an earlier round with more runs side by side | 14 min | 42 CPU-min |
-| startup | 6 | 6.2 min (slow_cold, -40 C, ramp to its end) | 18 min | 108 CPU-min |
-| startup_offset | 6 | 5.9 min (tt, -40 C, ramp to its end) | 18 min | 108 CPU-min |
-| startup_vddd | 3 | 12.3 min (slow_cold, both ramps to their end) | 35 min | 105 CPU-min |
-| system | 3 | 4.1 min (fast_hot, stops at the R0-code step) | 12 min | 36 CPU-min |
-| shifter | 6 | 1.3 min | 4 min | 24 CPU-min |
+| psrr | 3 | 1.9 min | 6 min | 18 CPU-min |
+| loop | 3 | 1.6 min | 7 min | 21 CPU-min |
+| startup | 6 | 10.2 min (every ramp to its end) | 25 min | 150 CPU-min |
+| startup_offset | 6 | 10.3 min (every ramp to its end) | 25 min | 150 CPU-min |
+| startup_vddd | 3 | 20.4 min (both ramps to their end) | 45 min | 135 CPU-min |
+| system | 3 | 8.5 min (tt, stops at 115.5 us) | 30 min | 90 CPU-min |
+| shifter | 6 | 1.7 min | 6 min | 36 CPU-min |
 | logic | 1 | 2 s | 1 min | 1 CPU-min |
 
 | Figure | Value | Source |
 |---|---|---|
-| Worst case of sign-off | 442 CPU-min, 55 min on 8 cores (221 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 84 CPU-min, about 11 min on 8 cores and 42 min on 2 (psrr 3.3, loop 3.3, startup 18.0, startup_offset 17.9, startup_vddd 29.5, system 7.8, shifter 4.4); slowest runs 1.4, 1.1, 5.0, 5.0, 10.5, 3.1 and 0.7 min; SIGNOFF OPEN, 13 of 28 items passed | CI sign-off run of commit fa3326a on a clean clone, ci_budget.py |
-| Whole CI (`.ci/run`, empty HOME, clean clone) | 16 minutes (84 CPU-min of user time), exit 0 | the same CI run |
-| Main job (`make`, empty HOME, clean clone) | 24 minutes (30 CPU-min of user time), exit 0, every bench at tt in turn | clean clone of commit 6a203eb |
+| Worst case of sign-off | 601 CPU-min, 75 min on 8 cores (300 min on 2) | ci_budget.py on this configuration |
+| Measured bench runs of sign-off | 196 CPU-min, about 24 min on 8 cores and 98 min on 2 (psrr 4.7, loop 4.5, startup 51.2, startup_offset 51.8, startup_vddd 53.3, system 21.0, shifter 9.1); SIGNOFF OPEN, 15 of 28 items passed | CI sign-off run of commit f47b66b on a clean clone, ci_budget.py |
+| Whole CI (`.ci/run`, empty HOME, clean clone) | 33 minutes (191 CPU-min of user time), exit 0 | the same CI run |
+| System run before this configuration | 40 minutes at tt with trtol=1 alone: level search 5.1 (a transient), walk 34.9 (16,816 time points at 0.125 s) | a copy of commit e14c624 |
+| System level search from operating points | about 1 minute for both operating points | `signoff sim` of the system bench |
+| Cost of one code event in the whole-circuit transient | about 850 to 1,300 time points with ``trtol=1 chgtol=1e-16`` (515 to 575 with trtol=1 alone); by that count a whole walk at slow_cold (nine events) would take about 30 minutes | `signoff sim` of the system bench and copies of its deck, slow_cold and tt |
+| Main job (`make`, empty HOME, clean clone) | 65 minutes (63 CPU-min of user time), exit 0, every bench at tt in turn, at low priority beside the CI run for its first half | clean clone of commit f47b66b |
 | psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
 | Cold DC operating point of the whole netlist, tt, 27 C | about 20 s with KLU (595 iterations), 44 s without | `op` deck, schematic |
 | One further point inside one `dc` command | about 4.5 iterations for a temperature step, 40 for a one-bit code step | `dc` sweep, tt |
