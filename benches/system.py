@@ -13,7 +13,7 @@ from lawseg.trim_bench import build_deck  # noqa: E402
 
 COSIM = ROOT / "build/logic/lawseg_walk.vvp"
 BOUNDARIES_C = (-25, 0, 25, 55, 85, 110)
-HOME_R0, NEXT_R0 = 128, 126
+HOME_R0, NEXT_R0 = 128, 127
 HOME_TEMP_CODE, NEXT_TEMP_CODE = 27 + 64, 58 + 64
 T_SETTLE = 2e-6
 
@@ -21,12 +21,13 @@ T_SETTLE = 2e-6
 # The controller's clock starts at 40 us, once the supply ramp and the start-up have settled at
 # every corner (the start-up benches settle within 41 us), so no controller event falls where the
 # solver is still rejecting steps. The table is valid about 18 clocks after reset. The walk from
-# the default pair to the home pair takes up to five steps of eight clocks at slow_cold, so the
-# interval change waits until 108 us. The two intervals differ by two R0 codes, one of them the
-# carry from 128 to 127 that flips every R0 bit. Their walk takes at most 17 us, which leaves at
-# least 13 us of settling before the next change and before the end.
+# the default pair to the home pair takes up to seven steps of eight clocks at slow_cold (tap 1024
+# to 954), the last at 107.5 us, so the interval change waits until 108 us. The two intervals
+# differ by one R0 code, the carry from 128 to 127 that flips every R0 bit, since each code event
+# costs about 1,000 to 2,000 time points. Each way the walk is one step within nine clocks, which
+# leaves at least 11 us of settling before the next change and before the end.
 T_CLOCK, T_RESET = 40e-6, 42e-6
-T_UP, T_DOWN, T_END = 108e-6, 138e-6, 168e-6
+T_UP, T_DOWN, T_END = 108e-6, 128e-6, 148e-6
 
 # A failed measurement prints an error or "failed!" and keeps no value, and a vector that an
 # expression needs may be missing after it.
@@ -94,15 +95,26 @@ def search_deck(header, netlist, vdd, vddd):
     fixture = (ROOT / "benches/trim_fixture.sp").read_text().splitlines()
     lines = [line for line in fixture if not line.startswith(("vr0_", "vtap_", "vsup", "vlog"))]
     lines = build_deck(header, netlist, "\n".join(lines), "lawseg level search").splitlines()
-    lines += [f"vsup vdd 0 dc {vdd}", f"vlog vddd 0 dc {vddd}"] + code_sources(HOME_R0, SEARCH_TAP, vddd)
-    taps = [f"v(xdut.xbody.xtap.t{tap})" for tap in GAIN_TAPS]
-    lines += [".options reltol=1e-4", ".control", "op", "let level_home = v(vref)",
-              f"let gain_home = ({taps[1]}/{taps[0]} - 1)/{GAIN_TAPS[1] - GAIN_TAPS[0]}",
-              "print level_home gain_home"]
+    lines += [f"vsup vdd 0 dc {vdd}", f"vlog vddd 0 dc {vddd}"]
+
+    # CODE SOURCES
+    # The R0 bits that differ between the two pairs follow one swept source, so the second pair is
+    # one code step inside the same dc command rather than a second cold operating point.
+    lines += ["vpair pair 0 dc 0"]
     for bit in range(8):
-        if (HOME_R0 >> bit) & 1 != (NEXT_R0 >> bit) & 1:
-            lines.append(f"alter vr0_{bit} dc = {vddd * ((NEXT_R0 >> bit) & 1)}")
-    lines += ["op", "let level_next = v(vref)", "print level_next", ".endc", ".end"]
+        home, following = (HOME_R0 >> bit) & 1, (NEXT_R0 >> bit) & 1
+        if home == following:
+            lines.append(f"vr0_{bit} r0d{bit} 0 dc {vddd * home}")
+        else:
+            level = f"v(pair)" if following else "(1 - v(pair))"
+            lines.append(f"br0_{bit} r0d{bit} 0 v = {vddd} * {level}")
+    lines += [f"vtap_{bit} tapd{bit} 0 dc {vddd * ((SEARCH_TAP >> bit) & 1)}" for bit in range(11)]
+
+    taps = [f"v(xdut.xbody.xtap.t{tap})[0]" for tap in GAIN_TAPS]
+    lines += [".options reltol=1e-4", ".control", "dc vpair 0 1 1",
+              "let level_home = v(vref)[0]", "let level_next = v(vref)[1]",
+              f"let gain_home = ({taps[1]}/{taps[0]} - 1)/{GAIN_TAPS[1] - GAIN_TAPS[0]}",
+              "print level_home gain_home level_next", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -111,10 +123,11 @@ def level_search(folder, header, netlist, vdd, vddd):
     output = run_deck(folder, "level_search", search_deck(header, netlist, vdd, vddd))
     values = figures(output, ("level_home", "gain_home", "level_next"))
     gain = values["gain_home"]
+    levels = {HOME_R0: values["level_home"], NEXT_R0: values["level_next"]}
     if not gain > 0:
         raise SystemExit(f"system: the tap string does not rise with the tap code (gain {gain:.3g} a step)")
     taps = {}
-    for r0_code, volts in ((HOME_R0, values["level_home"]), (NEXT_R0, values["level_next"])):
+    for r0_code, volts in levels.items():
         # Outside this window the core sits in a false state, and no tap can give a level.
         if not 1.15 <= volts <= 1.25:
             raise SystemExit(f"system: R0 code {r0_code} gives {volts:.6f} V at tap {SEARCH_TAP}, no working state")
@@ -163,12 +176,17 @@ def transient_deck(header, netlist, vdd, vddd):
         "",
         "* CODE OUTPUTS",
         "* The controller's pins become analog through 1.2 V buffers on vddd and 2 kohm, as on the chip.",
+        "* The dac's ramp starts at an event that the analog solver meets only when it gets there, so",
+        "* its whole edge fell inside one time step and the buffers and shifters switched inside it.",
+        "* A 10 ns RC ahead of each buffer lets the step control follow the edge.",
         "adac [" + " ".join(bits(0, 8, "r") + bits(0, 11, "p") + ["s2", "s1", "s0", "valid"]) + "] ["
         + " ".join(f"{name}_d" for name in bits(0, 8, "r") + bits(0, 11, "p") + ["s2", "s1", "s0", "valid"]) + "] to_analog",
         f".model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=1n t_fall=1n",
         ".subckt code_buf in out vddd vss",
-        "xp1 mid in vddd vddd sg13_lv_pmos w=1u l=0.13u",
-        "xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u",
+        "rin in edge 5k",
+        "cin edge vss 2p",
+        "xp1 mid edge vddd vddd sg13_lv_pmos w=1u l=0.13u",
+        "xn1 mid edge vss vss sg13_lv_nmos w=0.5u l=0.13u",
         "xp2 drv mid vddd vddd sg13_lv_pmos w=1u l=0.13u",
         "xn2 drv mid vss vss sg13_lv_nmos w=0.5u l=0.13u",
         "rs drv out 2k",

@@ -37,8 +37,9 @@ end of the table.
      - serious
      - The controller walks the presented pair one R0 code at a time, with the tap moving by its share,
        one step every eight clocks.
-     - Controller testbench (walk cases). The system bench figures ``largest_step_uv`` and
-       ``peak_excursion_uv`` are not measured yet, because its transient stops (pending list).
+     - Controller testbench (walk cases). The system bench prints ``largest_step_uv`` and
+       ``peak_excursion_uv``: 199 and 4321 uV at tt, 327 and 3094 uV at slow_cold, 82 and 4171 uV at fast_hot (``signoff sim``,
+       schematic), so each step still overshoots by about 4 mV, which the next repair takes up.
    * - 4
      - npn collector-substrate leakage at 125 C was in no budget and invisible to a fit from 0, 27 and
        85 C.
@@ -171,9 +172,8 @@ end of the table.
        at (136, 1000) solves after the NaN note, 77 uV below (slow_cold, -40 C) and 82 uV below (tt,
        27 C).
      - The operating points of startup_vddd at every corner, and copies of them with the kit's
-       default. The code-step transient at tt (system bench) stops within 1 ns of the first tap step
-       with self-heating off, as it did with the kit's default on the netlist before this change, so
-       that half of the check is open (pending list).
+       default. The system bench's code steps run to their end at every corner with self-heating off
+       (``signoff sim``, schematic), since the dac edges behind its stops were cured in the bench.
    * - 21
      - psrr and loop judged whatever operating point they found, so a false state (Q1 and Q2 off) or an
        amplifier stage out of saturation could still print a margin or a rejection.
@@ -245,6 +245,8 @@ end of the table.
        controller's clock, reset and temperature code live inside the cosimulated wrapper, and the
        clock starts at 40 us. The two intervals differ by two R0 codes. vref_v is the mean of the last
        2 us. With the stricter step control a code event still costs about 900 to 1,300 time points,
-       so a whole walk at slow_cold (nine events) would take about 30 minutes; the 8:1 trees of the
-       plan are the next step.
-     - The README's cost table and the system runs of the ``signoff sim`` round of this change.
+       so the two intervals now differ by one R0 code (the carry from 128 to 127), which leaves two
+       walk steps. The runs take 15.6 minutes at tt, 19.1 at fast_hot and 30.0 at slow_cold (seven
+       home steps), under a 60-minute bound. A first cut of the 8:1 trees took 12.4, 15.2 and 25.4
+       minutes but was not landed (design failures, "8:1 tree levels, tried and not kept yet").
+     - The README's cost table and the system runs of ``signoff sim`` on copies with this bench.

@@ -330,8 +330,8 @@ The system bench's code steps are not cured by it. At slow_cold with both settin
 1 ns after its first code edge (31.5 us) with the controller's 1 ns output edges, and also with
 ``trtol=1`` alone; with 20 ns output edges it ran through three code events to 50 us, but each event
 then cost about 1,300 time points (18 minutes for 50 us on a loaded machine), and a slower edge ahead
-of the code buffers is no cure at the switching node, so it was not kept. system_typical, system and
-supply_current stay in the pending list with their stop times.
+of the code buffers is no cure at the switching node, so it was not kept. The stops of the code steps
+had a cause of their own in the bench (see "Controller edges inside one time step").
 
 Operating point of the adverse-offset deck at fast_hot, -40 C
 --------------------------------------------------------------
@@ -365,3 +365,75 @@ the same fault for its first 0.5 us.
 *Fix:* reset starts high and falls at time 0, and the wrapper has an event at 1 ns, so d_cosim carries
 the default pair (128, 1024) to the macro from the start of the ramp. A short deck of the wrapper
 alone reads (128, 1024) at 1 us.
+
+Controller edges inside one time step
+-------------------------------------
+
+*Seen:* every system run stopped with 'timestep too small' 1 ns after a clock edge that changed the
+presented pair (59.501 us at fast_hot and slow_cold, the first home step, and 115.501 us at tt, R0 code
+128 to 127), on "node tc1" or a similar code pin. The same deck with the code steps from PWL sources
+ran every step through (eight steps at slow_cold, 1 ns edges, including the carries 128 to 127 and
+1023 to 1024, from its operating point).
+
+*Cause:* the accepted points before the stop were 59.5003 and 59.501 us, and the dac output was still
+at zero at 59.501 us, where its 1 ns ramp starts. The clock edge lives inside the cosimulation, so
+the analog solver first learns of it after it has stepped past it, and d_cosim posts the output 1 ns
+later. The solver lands on the ramp start as an event, but its next step is bounded only by the
+ramp's end, where after a PWL corner it would have been cut to a tenth of the ramp (our reading of
+ngspice's transient loop). So the whole edge, the bench's code buffers and the shifter switched inside
+one step, and the diverged iterate could not be recovered (see "Stops inside one switching step").
+
+*Fix:* a 10 ns RC (5 kohm, 2 pF) ahead of each of the bench's code buffers, which lets the step
+control follow the edge. The attempts, each a ``signoff sim`` run of the system bench on a copy of
+commit 84d143b (binary trees, schematic):
+
+- the shifter outputs through 10 kohm of rppd to their tree lines (fast_hot and tt): the same stops,
+  at 59.501 and 115.501 us;
+- 2, 5 and 100 fF on the code buffer's inner node, output and pin (fast_hot and tt): the same stops;
+- a 0.1 us maximum step for the whole transient (fast_hot): the same stop;
+- 10 ns dac edges (fast_hot): ran to its end, vref_v 1.200022 V;
+- the controller's outputs replayed as PWL sources from a deck of the controller alone (fast_hot):
+  the walk ran to its end;
+- the 10 ns RC (tt and fast_hot): both ran to their end, vref_v 1.19995 V and 1.200023 V, idd_ua
+  49.885 uA at tt.
+
+The RC stays in the bench and the shifters keep their outputs. Each code step still costs about
+1,300 time points, nearly all of them within 40 ns of the edge (see "8:1 tree levels, tried and not
+kept yet").
+
+8:1 tree levels, tried and not kept yet
+---------------------------------------
+
+*Seen:* a first cut of the plan's 8:1 trees (both strings in 8:1 and 4:1 levels behind one-hot
+sg13_hv decoders, 2,632 switches and 368 decoder devices instead of 4,604 switches) cut the whole
+netlist from 55,960 to 42,944 equations, and a time point of the system transient from about 0.156
+to 0.117 s. In a ``signoff run`` of a copy, every startup ramp, five of six startup_offset ramps, all
+startup_vddd cases and the shifter rows ran to their end and met their rows, rout fell to 135 to 166
+kohm, and the system walk at tt and fast_hot ran to its end (vref_v 1.199962 and 1.200024 V, peak
+excursion 1158 and 1792 uV against 3.8 to 4.2 mV on the binary trees). But startup_offset at
+slow_cold, -40 C had not finished after its 25-minute bound (10.3 minutes on the binary trees), the
+level search at slow_cold failed (next note), and a code event cost about 1,000 to 2,000 time points
+instead of about 1,300, so a system run cost about as much as on the binary trees.
+
+*Cause:* not traced for the slow ramp. The code events switch two decoder lines for each tree level
+that changes, besides the shifters, and each switching node holds the step small for some tens of ns.
+
+*Fix:* none yet. The binary trees stay, and the 8:1 cut is not landed until its slow_cold ramp is
+understood and it costs less than the binary trees.
+
+Second level-search point on the 8:1 trees
+------------------------------------------
+
+*Seen:* on the 8:1 trees (previous note), the system bench's level search at slow_cold solved its first
+operating point (1.20436 V at the default pair, as on the binary trees) and then failed the second,
+taken in the same deck after the R0 code sources were altered to 126: the op ended with NaN on every
+code pin (``signoff sim``, schematic). A deck of its own for the second pair, from the fixture's node
+sets, failed the same way in a sign-off round of a copy.
+
+*Cause:* not traced. Both failures are cold operating points of a pair other than the default, which
+start with every code line at its new value.
+
+*Fix:* the R0 bits that differ between the two pairs follow one swept source, and one ``dc`` command
+takes the default pair from the node sets and then the second pair as one code step from it. The
+bench keeps this on the binary trees too. On the 8:1 netlist, with R0 code 126, this gave 1.20436, 1.19988 and 1.19825 V at the default pair (slow_cold, tt, fast_hot)
+and 1.20590, 1.20145 and 1.19986 V at R0 code 126, in about 50 s a deck.

@@ -79,15 +79,22 @@ extracted, and the model does not exist yet. Every run solves with KLU and the s
 | vref at (136, 1000), DC | | 1.19061 V (tt, -40 C), 1.18674 V (tt, 125 C), 1.19368 V (slow_cold, -40 C), 1.19376 V (slow_cold, 125 C), 1.18984 V (fast_hot, -40 C), 1.18324 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
 | vref with the kit's npn self-heating instead of none, DC at (136, 1000) | | 77 uV lower (slow_cold, -40 C), 82 uV lower (tt, 27 C) | copies of the startup_vddd operating point, schematic, before R4 was centred |
 | Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | `signoff sim` of the logic bench, Icarus |
-| System, trim | | see the pending list | |
+| vref after the controller's walk (system.vref_v), 27 C | 1.199 to 1.201 V | 1.199927 V at tt, 1.199913 V at slow_cold, 1.200020 V at fast_hot | `signoff sim` of the system bench on copies with this bench, schematic |
+| Supply current (system.idd_ua), tt | at most 80 uA | 49.885 uA | the same tt run |
+| Walk of one interval change (walk_steps, largest_step_uv, peak_excursion_uv) | | 2 steps; largest step 199 uV (tt), 327 uV (slow_cold) and 82 uV (fast_hot); peak excursion 4.32, 3.09 and 4.17 mV | the same runs |
+| Trim | | see the pending list | |
 
 The sign-off run's own table (all corners) is in build/signoff/lawseg/ after `.ci/run`, and each
-run's printed figures are in its run.log there. The system and trim rows are not met, for the
-reasons in the pending list. The system bench runs the whole circuit from a supply ramp with the
+run's printed figures are in its run.log there. The trim rows are not run yet, for the reasons in
+the pending list. The system bench runs the whole circuit from a supply ramp with the
 controller cosimulated in Icarus: its clock, reset and temperature code live inside the cosimulated
 wrapper (rtl/lawseg_walk.sv), the table is loaded and committed, and the temperature code crosses
-one boundary and comes back, so the presented pair walks between two intervals two R0 codes apart.
-It prints no figure from a transient that did not reach its end.
+one boundary and comes back, so the presented pair walks between two intervals one R0 code apart
+(128 and 127, the carry that flips every R0 bit). It prints no figure from a transient that did not
+reach its end. Its code pins are driven through a 10 ns RC ahead of 1.2 V buffers, because a dac
+edge that starts at a cosimulation event fell inside one time step of the solver (design failures,
+"Controller edges inside one time step"). The peak excursion of about 4 mV at each step is the next
+repair.
 
 Rows that are not met or not run stand in signoff/pending with their reasons.
 
