@@ -68,7 +68,7 @@ extracted, and the model does not exist yet. Every run solves with KLU and the s
 | DC loop gain (dc_gain_db) | at least 60 dB, or the deck prints no margin | 106.0, 108.1 and 99.5 dB | the same runs |
 | Mirror headroom (mirror_headroom_mv) | at least 100 mV | 435 mV at tt, 406 mV at slow_cold, 479 mV at fast_hot, each in the output leg's mirror device | `signoff sim` of the psrr bench, schematic |
 | Start-up sense npn VCE (sense_vce_v) | at most 1.0 V | 0.74 V at tt, 0.66 V at slow_cold, 0.83 V at fast_hot | the same runs |
-| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.4 us at fast_hot | CI sign-off run of commit f47b66b on a clean clone, schematic |
+| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.4 us at fast_hot | CI sign-off run of commit 27551df on a clean clone, schematic |
 | vddd absent (settle_absent_us) | at most 100 us | 17.8 us at tt, 26.0 us at slow_cold, 27.5 us at fast_hot | the same run |
 | Shifter bits off their value (wrong_bits_ramp, wrong_bits_trip, wrong_bits_absent) | 0 | 0 in each case, at every corner and at 3.0 and 3.6 V | `signoff sim` of the shifter bench, schematic |
 | Detector's rising trip (trip_rise_v) | at most 0.98 V | 0.62 to 0.86 V (0.86 V at slow_cold, 3.6 V); 73 to 122 mV of hysteresis | the same runs |
@@ -130,28 +130,29 @@ Every bench carries a `minutes` bound in signoff/lawseg.toml near three times it
 run that hangs ends at its bound and sign-off ends in bounded time. `python3 ../shared/tools/ci_budget.py`
 prints the worst case, every run reaching its bound, and the measured minutes of the last sign-off run.
 The bench runs below are single-thread ngspice runs with KLU and ``trtol=1 chgtol=1e-16``, taken from
-the CI sign-off run of commit f47b66b on a clean clone (eight runs side by side on 8 cores, with the
-main job's runs beside them), schematic netlist; a run's time includes any wait for a free core.
+the CI sign-off run of commit 27551df on a clean clone (eight runs side by side on 8 cores), schematic
+netlist; a run's time includes any wait for a free core.
 
 | Bench | Runs in sign-off | Slowest run | Bound a run | Worst case |
 |---|---|---|---|---|
 | psrr | 3 | 1.9 min | 6 min | 18 CPU-min |
 | loop | 3 | 1.6 min | 7 min | 21 CPU-min |
-| startup | 6 | 10.2 min (every ramp to its end) | 25 min | 150 CPU-min |
-| startup_offset | 6 | 10.3 min (every ramp to its end) | 25 min | 150 CPU-min |
-| startup_vddd | 3 | 20.4 min (both ramps to their end) | 45 min | 135 CPU-min |
-| system | 3 | 8.5 min (tt, stops at 115.5 us) | 30 min | 90 CPU-min |
-| shifter | 6 | 1.7 min | 6 min | 36 CPU-min |
+| startup | 6 | 10.0 min (every ramp to its end) | 25 min | 150 CPU-min |
+| startup_offset | 6 | 10.7 min (every ramp to its end) | 25 min | 150 CPU-min |
+| startup_vddd | 3 | 21.6 min (both ramps to their end) | 45 min | 135 CPU-min |
+| system | 3 | 31.8 min (slow_cold, seven home steps; tt and fast_hot about 15 and 19 min) | 60 min, below three times the slowest run to keep the worst case within 90 minutes | 180 CPU-min |
+| shifter | 6 | 2.0 min | 6 min | 36 CPU-min |
 | logic | 1 | 2 s | 1 min | 1 CPU-min |
 
 | Figure | Value | Source |
 |---|---|---|
-| Worst case of sign-off | 601 CPU-min, 75 min on 8 cores (300 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 196 CPU-min, about 24 min on 8 cores and 98 min on 2 (psrr 4.7, loop 4.5, startup 51.2, startup_offset 51.8, startup_vddd 53.3, system 21.0, shifter 9.1); SIGNOFF OPEN, 15 of 28 items passed | CI sign-off run of commit f47b66b on a clean clone, ci_budget.py |
-| Whole CI (`.ci/run`, empty HOME, clean clone) | 33 minutes (191 CPU-min of user time), exit 0 | the same CI run |
+| Worst case of sign-off | 691 CPU-min, 86 min on 8 cores (346 min on 2) | ci_budget.py on this configuration |
+| Measured bench runs of sign-off | 248 CPU-min, about 31 min on 8 cores and 124 min on 2 (psrr 4.8, loop 4.5, startup 50.3, startup_offset 53.8, startup_vddd 57.1, system 66.9, shifter 10.8); 8 CPU-min over the budget of 240, because the system walk now runs to its end; SIGNOFF OPEN, 18 of 28 items passed | CI sign-off run of commit 27551df on a clean clone, ci_budget.py |
+| Whole CI (`.ci/run`, empty HOME, clean clone) | 41 minutes (247 CPU-min of user time), exit 0 | the same CI run |
+| One system run | 15.6 min at tt (6,044 time points), 30.0 at slow_cold (12,703), 19.1 at fast_hot (7,657), about 0.16 s a point; the level search about 1 minute | `signoff sim` of the system bench on copies with this bench, schematic |
+| Cost of one code event in the whole-circuit transient | about 1,000 to 2,000 time points, nearly all within 40 ns of the edge | the same runs |
+| 8:1 trees, first cut, not landed | system runs of 12.4, 25.4 and 15.2 min (tt, slow_cold, fast_hot) at about 0.117 s a point; startup_offset at slow_cold, -40 C past its 25-minute bound | `signoff run` and `signoff sim` of copies (design failures) |
 | System run before this configuration | 40 minutes at tt with trtol=1 alone: level search 5.1 (a transient), walk 34.9 (16,816 time points at 0.125 s) | a copy of commit e14c624 |
-| System level search from operating points | about 1 minute for both operating points | `signoff sim` of the system bench |
-| Cost of one code event in the whole-circuit transient | about 850 to 1,300 time points with ``trtol=1 chgtol=1e-16`` (515 to 575 with trtol=1 alone); by that count a whole walk at slow_cold (nine events) would take about 30 minutes | `signoff sim` of the system bench and copies of its deck, slow_cold and tt |
 | Main job (`make`, empty HOME, clean clone) | 65 minutes (63 CPU-min of user time), exit 0, every bench at tt in turn, at low priority beside the CI run for its first half | clean clone of commit f47b66b |
 | psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
 | Cold DC operating point of the whole netlist, tt, 27 C | about 20 s with KLU (595 iterations), 44 s without | `op` deck, schematic |
