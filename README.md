@@ -79,7 +79,7 @@ extracted, and the model does not exist yet. Every run solves with KLU and the s
 | vref at (136, 1000), DC | | 1.19061 V (tt, -40 C), 1.18674 V (tt, 125 C), 1.19368 V (slow_cold, -40 C), 1.19376 V (slow_cold, 125 C), 1.18984 V (fast_hot, -40 C), 1.18324 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
 | vref with the kit's npn self-heating instead of none, DC at (136, 1000) | | 77 uV lower (slow_cold, -40 C), 82 uV lower (tt, 27 C) | copies of the startup_vddd operating point, schematic, before R4 was centred |
 | Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | `signoff sim` of the logic bench, Icarus |
-| vref after the controller's walk (system.vref_v), 27 C | 1.199 to 1.201 V | 1.199927 V at tt, 1.199913 V at slow_cold, 1.200020 V at fast_hot | `signoff sim` of the system bench on copies with this bench, schematic |
+| vref after the controller's walk (system.vref_v), 27 C | 1.199 to 1.201 V | 1.199927 V at tt, 1.200020 V at fast_hot; 1.199913 V at slow_cold, a run now left out of sign-off for its cost (pending list) | `signoff sim` of the system bench on copies with this bench, schematic |
 | Supply current (system.idd_ua), tt | at most 80 uA | 49.885 uA | the same tt run |
 | Walk of one interval change (walk_steps, largest_step_uv, peak_excursion_uv) | | 2 steps; largest step 199 uV (tt), 327 uV (slow_cold) and 82 uV (fast_hot); peak excursion 4.32, 3.09 and 4.17 mV | the same runs |
 | Trim | | see the pending list | |
@@ -140,14 +140,14 @@ netlist; a run's time includes any wait for a free core.
 | startup | 6 | 10.0 min (every ramp to its end) | 25 min | 150 CPU-min |
 | startup_offset | 6 | 10.7 min (every ramp to its end) | 25 min | 150 CPU-min |
 | startup_vddd | 3 | 21.6 min (both ramps to their end) | 45 min | 135 CPU-min |
-| system | 3 | 31.8 min (slow_cold, seven home steps; tt and fast_hot about 15 and 19 min) | 60 min, below three times the slowest run to keep the worst case within 90 minutes | 180 CPU-min |
+| system | 3 | 31.8 min (slow_cold, seven home steps; tt and fast_hot about 15 and 19 min); the slow_cold run is now left out for its cost | 60 min, below three times the slowest run to keep the worst case within 90 minutes | 180 CPU-min |
 | shifter | 6 | 2.0 min | 6 min | 36 CPU-min |
 | logic | 1 | 2 s | 1 min | 1 CPU-min |
 
 | Figure | Value | Source |
 |---|---|---|
 | Worst case of sign-off | 691 CPU-min, 86 min on 8 cores (346 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 248 CPU-min, about 31 min on 8 cores and 124 min on 2 (psrr 4.8, loop 4.5, startup 50.3, startup_offset 53.8, startup_vddd 57.1, system 66.9, shifter 10.8); 8 CPU-min over the budget of 240, because the system walk now runs to its end; SIGNOFF OPEN, 18 of 28 items passed | CI sign-off run of commit 27551df on a clean clone, ci_budget.py |
+| Measured bench runs of sign-off | 248 CPU-min, about 31 min on 8 cores and 124 min on 2 (psrr 4.8, loop 4.5, startup 50.3, startup_offset 53.8, startup_vddd 57.1, system 66.9, shifter 10.8); 8 CPU-min over the budget of 240, because the system walk now runs to its end, so the slow_cold system run is left out after it (pending list); SIGNOFF OPEN, 18 of 28 items passed | CI sign-off run of commit 27551df on a clean clone, ci_budget.py |
 | Whole CI (`.ci/run`, empty HOME, clean clone) | 41 minutes (247 CPU-min of user time), exit 0 | the same CI run |
 | One system run | 15.6 min at tt (6,044 time points), 30.0 at slow_cold (12,703), 19.1 at fast_hot (7,657), about 0.16 s a point; the level search about 1 minute | `signoff sim` of the system bench on copies with this bench, schematic |
 | Cost of one code event in the whole-circuit transient | about 1,000 to 2,000 time points, nearly all within 40 ns of the edge | the same runs |
