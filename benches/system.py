@@ -22,8 +22,8 @@ SKIPPED_CORNERS = ("slow_cold",)
 # The controller's clock starts at 40 us, once the supply ramp and the start-up have settled at
 # every corner (the start-up benches settle within 41 us), so no controller event falls where the
 # solver is still rejecting steps. The table is valid about 18 clocks after reset. The walk from
-# the default pair to the home pair takes up to seven steps of eight clocks at slow_cold (tap 1024
-# to 954), the last at 107.5 us, so the interval change waits until 108 us. The two intervals
+# the default pair to the home pair takes up to six steps of eight clocks at slow_cold (tap 1024
+# to 972), the last at 99.5 us, so the interval change waits until 108 us. The two intervals
 # differ by one R0 code, the carry from 128 to 127 that flips every R0 bit, since each code event
 # costs about 1,000 to 2,000 time points. Each way the walk is one step within nine clocks, which
 # leaves at least 11 us of settling before the next change and before the end.
@@ -264,7 +264,7 @@ def excursion(rows, start, stop):
 def main():
     parser = argparse.ArgumentParser(description="Whole-circuit bench with the controller in d_cosim.")
     parser.parse_args()
-    # The walk at slow_cold (seven home steps, 32 minutes) takes the measured sign-off past its
+    # The walk at slow_cold (six home steps, 32 minutes) takes the measured sign-off past its
     # 240 CPU-minutes, so that run is left out until a code event costs fewer time points.
     if os.environ.get("SIGNOFF_CORNER") in SKIPPED_CORNERS:
         raise SystemExit(f"system: not run at {os.environ['SIGNOFF_CORNER']}, left out for its cost (signoff/pending)")

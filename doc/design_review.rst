@@ -246,7 +246,9 @@ end of the table.
        clock starts at 40 us. The two intervals differ by two R0 codes. vref_v is the mean of the last
        2 us. With the stricter step control a code event still costs about 900 to 1,300 time points,
        so the two intervals now differ by one R0 code (the carry from 128 to 127), which leaves two
-       walk steps. The runs take 15.6 minutes at tt, 19.1 at fast_hot and 30.0 at slow_cold (seven
+       walk steps. The runs take 15.6 minutes at tt, 19.1 at fast_hot and 30.0 at slow_cold (six
        home steps), under a 60-minute bound. A first cut of the 8:1 trees took 12.4, 15.2 and 25.4
        minutes but was not landed (design failures, "8:1 tree levels, tried and not kept yet").
+       The slow_cold run took the measured sign-off to 248 CPU-minutes, so it is left out for its
+       cost and the system row stands in the pending list at slow_cold.
      - The README's cost table and the system runs of ``signoff sim`` on copies with this bench.

@@ -140,7 +140,7 @@ netlist; a run's time includes any wait for a free core.
 | startup | 6 | 10.0 min (every ramp to its end) | 25 min | 150 CPU-min |
 | startup_offset | 6 | 10.7 min (every ramp to its end) | 25 min | 150 CPU-min |
 | startup_vddd | 3 | 21.6 min (both ramps to their end) | 45 min | 135 CPU-min |
-| system | 3 | 31.8 min (slow_cold, seven home steps; tt and fast_hot about 15 and 19 min); the slow_cold run is now left out for its cost | 60 min, below three times the slowest run to keep the worst case within 90 minutes | 180 CPU-min |
+| system | 3 | 31.8 min (slow_cold, six home steps; tt and fast_hot about 15 and 19 min); the slow_cold run is now left out for its cost | 60 min, below three times the slowest run to keep the worst case within 90 minutes | 180 CPU-min |
 | shifter | 6 | 2.0 min | 6 min | 36 CPU-min |
 | logic | 1 | 2 s | 1 min | 1 CPU-min |
 
