@@ -130,25 +130,26 @@ Every bench carries a `minutes` bound in signoff/lawseg.toml near three times it
 run that hangs ends at its bound and sign-off ends in bounded time. `python3 ../shared/tools/ci_budget.py`
 prints the worst case, every run reaching its bound, and the measured minutes of the last sign-off run.
 The bench runs below are single-thread ngspice runs with KLU and ``trtol=1 chgtol=1e-16``, taken from
-the CI sign-off run of commit 27551df on a clean clone (eight runs side by side on 8 cores), schematic
+the CI sign-off run of commit 05892a0 on a clean clone (eight runs side by side on 8 cores), schematic
 netlist; a run's time includes any wait for a free core.
 
 | Bench | Runs in sign-off | Slowest run | Bound a run | Worst case |
 |---|---|---|---|---|
-| psrr | 3 | 1.9 min | 6 min | 18 CPU-min |
-| loop | 3 | 1.6 min | 7 min | 21 CPU-min |
-| startup | 6 | 10.0 min (every ramp to its end) | 25 min | 150 CPU-min |
-| startup_offset | 6 | 10.7 min (every ramp to its end) | 25 min | 150 CPU-min |
-| startup_vddd | 3 | 21.6 min (both ramps to their end) | 45 min | 135 CPU-min |
-| system | 3 | 31.8 min (slow_cold, six home steps; tt and fast_hot about 15 and 19 min); the slow_cold run is now left out for its cost | 60 min, below three times the slowest run to keep the worst case within 90 minutes | 180 CPU-min |
-| shifter | 6 | 2.0 min | 6 min | 36 CPU-min |
+| psrr | 3 | 2.1 min | 6 min | 18 CPU-min |
+| loop | 3 | 1.8 min | 7 min | 21 CPU-min |
+| startup | 6 | 11.5 min (every ramp to its end) | 25 min | 150 CPU-min |
+| startup_offset | 6 | 11.1 min (every ramp to its end) | 25 min | 150 CPU-min |
+| startup_vddd | 3 | 21.8 min (both ramps to their end) | 45 min | 135 CPU-min |
+| system | 3 | 21.1 min (fast_hot; tt about 16 min); the slow_cold run (six home steps) took 31.8 min in the CI run of commit 27551df and is now left out for its cost | 60 min, below three times the slowest run to keep the worst case within 90 minutes | 180 CPU-min |
+| shifter | 6 | 1.6 min | 6 min | 36 CPU-min |
 | logic | 1 | 2 s | 1 min | 1 CPU-min |
 
 | Figure | Value | Source |
 |---|---|---|
 | Worst case of sign-off | 691 CPU-min, 86 min on 8 cores (346 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 248 CPU-min, about 31 min on 8 cores and 124 min on 2 (psrr 4.8, loop 4.5, startup 50.3, startup_offset 53.8, startup_vddd 57.1, system 66.9, shifter 10.8); 8 CPU-min over the budget of 240, because the system walk now runs to its end, so the slow_cold system run is left out after it (pending list); SIGNOFF OPEN, 18 of 28 items passed | CI sign-off run of commit 27551df on a clean clone, ci_budget.py |
-| Whole CI (`.ci/run`, empty HOME, clean clone) | 41 minutes (247 CPU-min of user time), exit 0 | the same CI run |
+| Measured bench runs of sign-off | 228 CPU-min, about 29 min on 8 cores and 114 min on 2 (psrr 5.3, loop 5.0, startup 57.2, startup_offset 56.0, startup_vddd 57.8, system 38.5, shifter 8.7), with the slow_cold system run left out; SIGNOFF OPEN, 17 of 28 items passed | CI sign-off run of commit 05892a0 on a clean clone, ci_budget.py |
+| Whole CI (`.ci/run`, empty HOME, clean clone) | 40 minutes (227 CPU-min of user time), exit 0 | the same CI run |
+| The same with the slow_cold system run | 248 CPU-min of bench runs, 41 minutes of CI, 18 of 28 items | CI run of commit 27551df on a clean clone |
 | One system run | 15.6 min at tt (6,044 time points), 30.0 at slow_cold (12,703), 19.1 at fast_hot (7,657), about 0.16 s a point; the level search about 1 minute | `signoff sim` of the system bench on copies with this bench, schematic |
 | Cost of one code event in the whole-circuit transient | about 1,000 to 2,000 time points, nearly all within 40 ns of the edge | the same runs |
 | 8:1 trees, first cut, not landed | system runs of 12.4, 25.4 and 15.2 min (tt, slow_cold, fast_hot) at about 0.117 s a point; startup_offset at slow_cold, -40 C past its 25-minute bound | `signoff run` and `signoff sim` of copies (design failures) |
