@@ -42,11 +42,17 @@ alterparam ramp=1
 reset
 * reset drops the save list, so the deck names again the only vector that it reads.
 save v(vref)
-tran 50n 120u uic
+* Steps up to 0.5 us: without a maximum step ngspice takes none longer than the 50 ns print
+* step, 2,400 points of a 120 us ramp, about half of the run where vref rests.
+tran 50n 120u 0 500n uic
 let end_us = time[length(time)-1]*1e6
 let err = abs(v(vref) - $final)/$final
 let outside = err gt 1e-3
-let settle_us = vecmax(time*outside)*1e6
+* The figure is the first time point after the last one outside the band, so it is never earlier
+* than the crossing; steps reach 0.5 us once vref has settled.
+let last_outside = vecmax(time*outside)
+let later = time gt last_outside
+let settle_us = vecmin(time + (1 - later))*1e6
 let end_v = v(vref)[length(time)-1]
 * The 8 mV moves the working point by about 90 mV (op-amp offset gain about 11), while the state
 * with Q1 and Q2 off gives about 0.67 V.

@@ -57,11 +57,17 @@ alterparam ramp=1
 reset
 * reset drops the save list, so the deck names again the only vector that it reads.
 save v(vref)
-tran 50n 170u uic
+* Steps up to 0.5 us: without a maximum step ngspice takes none longer than the 50 ns print
+* step, 2,400 points of a 120 us ramp, about half of the run where vref rests.
+tran 50n 170u 0 500n uic
 let end_us = time[length(time)-1]*1e6
 let err = abs(v(vref) - $final)/$final
 let outside = err gt 1e-3
-let settle_late_us = vecmax(time*outside)*1e6
+* The figure is the first time point after the last one outside the band, so it is never earlier
+* than the crossing; steps reach 0.5 us once vref has settled.
+let last_outside = vecmax(time*outside)
+let later = time gt last_outside
+let settle_late_us = vecmin(time + (1 - later))*1e6
 let end_late_v = v(vref)[length(time)-1]
 * A ramp that stopped early prints no figure, as in the startup bench.
 if end_us lt 169.999
@@ -75,11 +81,17 @@ end
 alterparam vddd_on=0
 reset
 save v(vref)
-tran 50n 120u uic
+* Steps up to 0.5 us: without a maximum step ngspice takes none longer than the 50 ns print
+* step, 2,400 points of a 120 us ramp, about half of the run where vref rests.
+tran 50n 120u 0 500n uic
 let end_us = time[length(time)-1]*1e6
 let err = abs(v(vref) - $absent_final)/$absent_final
 let outside = err gt 1e-3
-let settle_absent_us = vecmax(time*outside)*1e6
+* The figure is the first time point after the last one outside the band, so it is never earlier
+* than the crossing; steps reach 0.5 us once vref has settled.
+let last_outside = vecmax(time*outside)
+let later = time gt last_outside
+let settle_absent_us = vecmin(time + (1 - later))*1e6
 let end_absent_v = v(vref)[length(time)-1]
 if end_us lt 119.999
   echo "startup_vddd: the vddd-absent ramp stopped at $&end_us us, before its end at 120 us"

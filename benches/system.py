@@ -16,7 +16,6 @@ BOUNDARIES_C = (-25, 0, 25, 55, 85, 110)
 HOME_R0, NEXT_R0 = 128, 127
 HOME_TEMP_CODE, NEXT_TEMP_CODE = 27 + 64, 58 + 64
 T_SETTLE = 2e-6
-SKIPPED_CORNERS = ("slow_cold",)
 
 # SCHEDULE
 # The controller's clock starts at 40 us, once the supply ramp and the start-up have settled at
@@ -264,10 +263,6 @@ def excursion(rows, start, stop):
 def main():
     parser = argparse.ArgumentParser(description="Whole-circuit bench with the controller in d_cosim.")
     parser.parse_args()
-    # The walk at slow_cold (six home steps, 32 minutes) takes the measured sign-off past its
-    # 240 CPU-minutes, so that run is left out until a code event costs fewer time points.
-    if os.environ.get("SIGNOFF_CORNER") in SKIPPED_CORNERS:
-        raise SystemExit(f"system: not run at {os.environ['SIGNOFF_CORNER']}, left out for its cost (signoff/pending)")
     folder = Path(environment("DIR"))
     header, netlist = environment("HEADER"), environment("NETLIST")
     vdd, vddd = environment("VDD", float), environment("VDDD", float)

@@ -248,7 +248,10 @@ end of the table.
        so the two intervals now differ by one R0 code (the carry from 128 to 127), which leaves two
        walk steps. The runs take 15.6 minutes at tt, 19.1 at fast_hot and 30.0 at slow_cold (six
        home steps), under a 60-minute bound. A first cut of the 8:1 trees took 12.4, 15.2 and 25.4
-       minutes but was not landed (design failures, "8:1 tree levels, tried and not kept yet").
-       The slow_cold run took the measured sign-off to 248 CPU-minutes, so it is left out for its
-       cost and the system row stands in the pending list at slow_cold.
+       minutes, and 13.9, 16.9 and 26.1 in a later round, but is not landed: with it the adverse-offset
+       start-up at slow_cold, -40 C oscillates (design failures, "8:1 tree levels, tried and not kept
+       yet"). The slow_cold run took the measured sign-off to 248 CPU-minutes and was left out for a
+       while; with the start-up ramps' maximum step (design failures, "Start-up ramps at the print
+       step") it runs again at every corner. Its bound of 60 minutes is about twice that run, because
+       three times would take the worst case of sign-off past 90 minutes.
      - The README's cost table and the system runs of ``signoff sim`` on copies with this bench.

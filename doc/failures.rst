@@ -401,6 +401,23 @@ The RC stays in the bench and the shifters keep their outputs. Each code step st
 1,300 time points, nearly all of them within 40 ns of the edge (see "8:1 tree levels, tried and not
 kept yet").
 
+Start-up ramps at the print step
+--------------------------------
+
+*Seen:* every start-up ramp took 3,600 to 4,800 time points (6,000 for a late-vddd ramp), 8 to 12
+minutes a run, although vref rests from about 41 us on (CI sign-off run of commit 05892a0, schematic).
+
+*Cause:* the decks gave no maximum step, and ngspice then takes none longer than the print step of
+50 ns, so each 120 us ramp paid at least 2,400 points, most of them after vref had settled.
+
+*Fix:* ``tran 50n 120u 0 500n uic`` (170 us for the late-vddd ramp): steps up to 0.5 us where nothing
+moves, the stricter step control unchanged where something does. The settling figure is now the first
+time point after the last one outside the band, so it can only err late. In ``signoff sim`` runs
+of the three benches at every corner on a copy (schematic, binary trees), every ramp ran to its end
+and met its row, with settling times within 0.5 us of the earlier ones; a ramp took 1,583 to 2,858
+points where it had taken 3,588 to 4,844 (startup at slow_cold, -40 C: 2,858 points and 25.41 us
+against 4,844 and 25.81 us; the late-vddd ramp at slow_cold 3,238 against 6,025).
+
 8:1 tree levels, tried and not kept yet
 ---------------------------------------
 
@@ -415,11 +432,33 @@ slow_cold, -40 C had not finished after its 25-minute bound (10.3 minutes on the
 level search at slow_cold failed (next note), and a code event cost about 1,000 to 2,000 time points
 instead of about 1,300, so a system run cost about as much as on the binary trees.
 
-*Cause:* not traced for the slow ramp. The code events switch two decoder lines for each tree level
-that changes, besides the shifters, and each switching node holds the step small for some tens of ns.
+*Cause:* traced on 2026-12-25 with the same cut on the present main (bench changes of "Start-up
+ramps at the print step" included): in a ``signoff run`` of that copy, startup_offset at slow_cold,
+-40 C again had not finished after 25 minutes, while the 29 other runs met their rows (startup 19.0
+to 33.5 us, startup_offset 19.5 to 31.5 us, startup_vddd late 62.9 to 63.4 us, absent 19.3 to 25.2
+us; system 1.199964, 1.200010 and 1.200025 V at tt, slow_cold and fast_hot, with peak excursions of
+1176, 833 and 1804 uV, in 13.9, 26.1 and 16.9 minutes; 153 CPU-minutes of runs that finished). A
+copy of that deck, run to 22 us with the core and start-up nodes saved (10,663 time points, 19
+minutes), shows a relaxation oscillation in place of a start: the kick pulls pg down, the core jumps
+up (node a to 0.6 to 0.8 V), the sense copy of Q2 passes its release current at once, the kick
+ends, and the op-amp, whose output sat near 2.1 V while the core was off, holds pg there (about 0.25
+V above its working value) while the core decays over about 0.7 us back to a = 0.15 to 0.2 V; then
+the kick comes again. The period is about 1 us and it runs on past 22 us, with steps of about 2 ns
+throughout, which is why the run cannot end. On the binary trees the same case starts and settles
+(23.8 us). So the release comes on a transient of the kick, before the op-amp has left the state
+that the 8 mV offset and the off core hold it in, and the trees only change how close that is.
 
-*Fix:* none yet. The binary trees stay, and the 8:1 cut is not landed until its slow_cold ramp is
-understood and it costs less than the binary trees.
+Two copies of the deck ran to 30 us and started cleanly, with vref settling towards its final value
+of 1.1087 V (about 4.9 minutes each): three devices instead of six in the start-up's always-on
+pull-down (about twice the release current), and 200 fF from the op-amp's tap input to ground (a
+probe of the loop's timing, not a repair). A copy with four devices ran past 30 minutes without
+ending.
+
+*Fix:* not yet. The binary trees stay. The cure belongs to the start-up: a release that waits for
+the op-amp to follow (for example the kick held for about a microsecond after the sense current
+passes its threshold) or a higher release current, judged with the 3-sigma op-amp, mirror and R1/R2
+mismatch in the adverse direction as the corners issue asks, and then a whole round on the 8:1
+trees, whose runs cost about a third less.
 
 Second level-search point on the 8:1 trees
 ------------------------------------------

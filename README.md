@@ -79,7 +79,7 @@ extracted, and the model does not exist yet. Every run solves with KLU and the s
 | vref at (136, 1000), DC | | 1.19061 V (tt, -40 C), 1.18674 V (tt, 125 C), 1.19368 V (slow_cold, -40 C), 1.19376 V (slow_cold, 125 C), 1.18984 V (fast_hot, -40 C), 1.18324 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
 | vref with the kit's npn self-heating instead of none, DC at (136, 1000) | | 77 uV lower (slow_cold, -40 C), 82 uV lower (tt, 27 C) | copies of the startup_vddd operating point, schematic, before R4 was centred |
 | Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | `signoff sim` of the logic bench, Icarus |
-| vref after the controller's walk (system.vref_v), 27 C | 1.199 to 1.201 V | 1.199927 V at tt, 1.200020 V at fast_hot; 1.199913 V at slow_cold, a run now left out of sign-off for its cost (pending list) | `signoff sim` of the system bench on copies with this bench, schematic |
+| vref after the controller's walk (system.vref_v), 27 C | 1.199 to 1.201 V | 1.199927 V at tt, 1.200020 V at fast_hot, 1.199913 V at slow_cold | `signoff sim` of the system bench on copies with this bench, schematic |
 | Supply current (system.idd_ua), tt | at most 80 uA | 49.885 uA | the same tt run |
 | Walk of one interval change (walk_steps, largest_step_uv, peak_excursion_uv) | | 2 steps; largest step 199 uV (tt), 327 uV (slow_cold) and 82 uV (fast_hot); peak excursion 4.32, 3.09 and 4.17 mV | the same runs |
 | Trim | | see the pending list | |
@@ -140,7 +140,7 @@ netlist; a run's time includes any wait for a free core.
 | startup | 6 | 11.5 min (every ramp to its end) | 25 min | 150 CPU-min |
 | startup_offset | 6 | 11.1 min (every ramp to its end) | 25 min | 150 CPU-min |
 | startup_vddd | 3 | 21.8 min (both ramps to their end) | 45 min | 135 CPU-min |
-| system | 3 | 21.1 min (fast_hot; tt about 16 min); the slow_cold run (six home steps) took 31.8 min in the CI run of commit 27551df and is now left out for its cost | 60 min, below three times the slowest run to keep the worst case within 90 minutes | 180 CPU-min |
+| system | 3 | 31.8 min (slow_cold, six home steps, CI run of commit 27551df); 21.1 min at fast_hot and about 16 at tt | 60 min, about twice the slowest run, since three times would take the worst case past 90 minutes | 180 CPU-min |
 | shifter | 6 | 1.6 min | 6 min | 36 CPU-min |
 | logic | 1 | 2 s | 1 min | 1 CPU-min |
 
@@ -152,7 +152,7 @@ netlist; a run's time includes any wait for a free core.
 | The same with the slow_cold system run | 248 CPU-min of bench runs, 41 minutes of CI, 18 of 28 items | CI run of commit 27551df on a clean clone |
 | One system run | 15.6 min at tt (6,044 time points), 30.0 at slow_cold (12,703), 19.1 at fast_hot (7,657), about 0.16 s a point; the level search about 1 minute | `signoff sim` of the system bench on copies with this bench, schematic |
 | Cost of one code event in the whole-circuit transient | about 1,000 to 2,000 time points, nearly all within 40 ns of the edge | the same runs |
-| 8:1 trees, first cut, not landed | system runs of 12.4, 25.4 and 15.2 min (tt, slow_cold, fast_hot) at about 0.117 s a point; startup_offset at slow_cold, -40 C past its 25-minute bound | `signoff run` and `signoff sim` of copies (design failures) |
+| 8:1 trees, first cut, not landed | system runs of 12.4, 25.4 and 15.2 min (tt, slow_cold, fast_hot) at about 0.117 s a point; in a later round 13.9, 26.1 and 16.9 min, and 153 CPU-min for the 30 runs that ended; startup_offset at slow_cold, -40 C oscillates and runs past its 25-minute bound | `signoff run` and `signoff sim` of copies (design failures, "8:1 tree levels, tried and not kept yet") |
 | System run before this configuration | 40 minutes at tt with trtol=1 alone: level search 5.1 (a transient), walk 34.9 (16,816 time points at 0.125 s) | a copy of commit e14c624 |
 | Main job (`make`, empty HOME, clean clone) | 65 minutes (63 CPU-min of user time), exit 0, every bench at tt in turn, at low priority beside the CI run for its first half | clean clone of commit f47b66b |
 | psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
