@@ -451,8 +451,8 @@ that the 8 mV offset and the off core hold it in, and the trees only change how 
 Two copies of the deck ran to 30 us and started cleanly, with vref settling towards its final value
 of 1.1087 V (about 4.9 minutes each): three devices instead of six in the start-up's always-on
 pull-down (about twice the release current), and 200 fF from the op-amp's tap input to ground (a
-probe of the loop's timing, not a repair). A copy with four devices ran past 30 minutes without
-ending.
+probe of the loop's timing, not a repair). A copy with four devices still
+oscillated at 30 us (18,860 time points, 35 minutes).
 
 *Fix:* not yet. The binary trees stay. The cure belongs to the start-up: a release that waits for
 the op-amp to follow (for example the kick held for about a microsecond after the sense current

@@ -68,18 +68,18 @@ extracted, and the model does not exist yet. Every run solves with KLU and the s
 | DC loop gain (dc_gain_db) | at least 60 dB, or the deck prints no margin | 106.0, 108.1 and 99.5 dB | the same runs |
 | Mirror headroom (mirror_headroom_mv) | at least 100 mV | 435 mV at tt, 406 mV at slow_cold, 479 mV at fast_hot, each in the output leg's mirror device | `signoff sim` of the psrr bench, schematic |
 | Start-up sense npn VCE (sense_vce_v) | at most 1.0 V | 0.74 V at tt, 0.66 V at slow_cold, 0.83 V at fast_hot | the same runs |
-| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.4 us at fast_hot | CI sign-off run of commit 27551df on a clean clone, schematic |
-| vddd absent (settle_absent_us) | at most 100 us | 17.8 us at tt, 26.0 us at slow_cold, 27.5 us at fast_hot | the same run |
+| vddd 50 us late (settle_late_us) | at most 160 us | 64.1 us at tt, 64.3 us at slow_cold, 64.6 us at fast_hot | CI sign-off run of commit 8b9155b on a clean clone, schematic |
+| vddd absent (settle_absent_us) | at most 100 us | 18.0 us at tt, 26.0 us at slow_cold, 27.7 us at fast_hot | the same run |
 | Shifter bits off their value (wrong_bits_ramp, wrong_bits_trip, wrong_bits_absent) | 0 | 0 in each case, at every corner and at 3.0 and 3.6 V | `signoff sim` of the shifter bench, schematic |
 | Detector's rising trip (trip_rise_v) | at most 0.98 V | 0.62 to 0.86 V (0.86 V at slow_cold, 3.6 V); 73 to 122 mV of hysteresis | the same runs |
 | Latch pull-down over cross-coupled pmos at the rising trip (latch_ratio_trip) | at least 3 | 4.16 to 5.28 (4.76 at slow_cold, 3.6 V) | the same runs |
-| Start-up from a 10 us ramp (settle_us) | at most 100 us | 19.7 us (tt, -40 C), 25.3 us (tt, 125 C), 25.8 us (slow_cold, -40 C), 40.7 us (slow_cold, 125 C), 20.8 us (fast_hot, -40 C), 27.6 us (fast_hot, 125 C) | the same CI run |
-| Start-up with the adverse 8 mV offset (settle_us) | at most 100 us | 21.6 us (tt, -40 C), 22.8 us (tt, 125 C), 24.3 us (slow_cold, -40 C), 38.9 us (slow_cold, 125 C), 21.3 us (fast_hot, -40 C), 28.8 us (fast_hot, 125 C) | the same CI run, with node sets that follow the temperature |
+| Start-up from a 10 us ramp (settle_us) | at most 100 us | 19.6 us (tt, -40 C), 25.5 us (tt, 125 C), 25.9 us (slow_cold, -40 C), 40.8 us (slow_cold, 125 C), 21.0 us (fast_hot, -40 C), 27.8 us (fast_hot, 125 C) | the same CI run |
+| Start-up with the adverse 8 mV offset (settle_us) | at most 100 us | 21.8 us (tt, -40 C), 23.3 us (tt, 125 C), 24.3 us (slow_cold, -40 C), 39.1 us (slow_cold, 125 C), 21.2 us (fast_hot, -40 C), 28.9 us (fast_hot, 125 C) | the same CI run, with node sets that follow the temperature |
 | vref at the default pair (128, 1024), 27 C | | 1.19988 V (tt, 3.3 V), 1.20436 V (slow_cold, 3.0 V), 1.19825 V (fast_hot, 3.6 V), with R4 at tap 1024 centred on 1.200 V at tt | system bench's level search (two operating points), `signoff sim`, schematic |
 | vref at (136, 1000), DC | | 1.19061 V (tt, -40 C), 1.18674 V (tt, 125 C), 1.19368 V (slow_cold, -40 C), 1.19376 V (slow_cold, 125 C), 1.18984 V (fast_hot, -40 C), 1.18324 V (fast_hot, 125 C) | start-up bench final value, `signoff sim`, schematic |
 | vref with the kit's npn self-heating instead of none, DC at (136, 1000) | | 77 uV lower (slow_cold, -40 C), 82 uV lower (tt, 27 C) | copies of the startup_vddd operating point, schematic, before R4 was centred |
 | Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | `signoff sim` of the logic bench, Icarus |
-| vref after the controller's walk (system.vref_v), 27 C | 1.199 to 1.201 V | 1.199927 V at tt, 1.200020 V at fast_hot, 1.199913 V at slow_cold | `signoff sim` of the system bench on copies with this bench, schematic |
+| vref after the controller's walk (system.vref_v), 27 C | 1.199 to 1.201 V | 1.199927 V at tt, 1.200020 V at fast_hot, 1.199913 V at slow_cold | the same CI run |
 | Supply current (system.idd_ua), tt | at most 80 uA | 49.885 uA | the same tt run |
 | Walk of one interval change (walk_steps, largest_step_uv, peak_excursion_uv) | | 2 steps; largest step 199 uV (tt), 327 uV (slow_cold) and 82 uV (fast_hot); peak excursion 4.32, 3.09 and 4.17 mV | the same runs |
 | Trim | | see the pending list | |
@@ -130,28 +130,29 @@ Every bench carries a `minutes` bound in signoff/lawseg.toml near three times it
 run that hangs ends at its bound and sign-off ends in bounded time. `python3 ../shared/tools/ci_budget.py`
 prints the worst case, every run reaching its bound, and the measured minutes of the last sign-off run.
 The bench runs below are single-thread ngspice runs with KLU and ``trtol=1 chgtol=1e-16``, taken from
-the CI sign-off run of commit 05892a0 on a clean clone (eight runs side by side on 8 cores), schematic
+the CI sign-off run of commit 8b9155b on a clean clone (eight runs side by side on 8 cores), schematic
 netlist; a run's time includes any wait for a free core.
 
 | Bench | Runs in sign-off | Slowest run | Bound a run | Worst case |
 |---|---|---|---|---|
 | psrr | 3 | 2.1 min | 6 min | 18 CPU-min |
 | loop | 3 | 1.8 min | 7 min | 21 CPU-min |
-| startup | 6 | 11.5 min (every ramp to its end) | 25 min | 150 CPU-min |
-| startup_offset | 6 | 11.1 min (every ramp to its end) | 25 min | 150 CPU-min |
-| startup_vddd | 3 | 21.8 min (both ramps to their end) | 45 min | 135 CPU-min |
-| system | 3 | 31.8 min (slow_cold, six home steps, CI run of commit 27551df); 21.1 min at fast_hot and about 16 at tt | 60 min, about twice the slowest run, since three times would take the worst case past 90 minutes | 180 CPU-min |
-| shifter | 6 | 1.6 min | 6 min | 36 CPU-min |
+| startup | 6 | 8.5 min (every ramp to its end) | 25 min | 150 CPU-min |
+| startup_offset | 6 | 8.1 min (every ramp to its end) | 25 min | 150 CPU-min |
+| startup_vddd | 3 | 13.0 min (both ramps to their end) | 45 min | 135 CPU-min |
+| system | 3 | 31.0 min (slow_cold, six home steps); 20.7 min at fast_hot and 16.9 at tt | 60 min, about twice the slowest run, since three times would take the worst case past 90 minutes | 180 CPU-min |
+| shifter | 6 | 1.7 min | 6 min | 36 CPU-min |
 | logic | 1 | 2 s | 1 min | 1 CPU-min |
 
 | Figure | Value | Source |
 |---|---|---|
 | Worst case of sign-off | 691 CPU-min, 86 min on 8 cores (346 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 228 CPU-min, about 29 min on 8 cores and 114 min on 2 (psrr 5.3, loop 5.0, startup 57.2, startup_offset 56.0, startup_vddd 57.8, system 38.5, shifter 8.7), with the slow_cold system run left out; SIGNOFF OPEN, 17 of 28 items passed | CI sign-off run of commit 05892a0 on a clean clone, ci_budget.py |
-| Whole CI (`.ci/run`, empty HOME, clean clone) | 40 minutes (227 CPU-min of user time), exit 0 | the same CI run |
-| The same with the slow_cold system run | 248 CPU-min of bench runs, 41 minutes of CI, 18 of 28 items | CI run of commit 27551df on a clean clone |
-| One system run | 15.6 min at tt (6,044 time points), 30.0 at slow_cold (12,703), 19.1 at fast_hot (7,657), about 0.16 s a point; the level search about 1 minute | `signoff sim` of the system bench on copies with this bench, schematic |
+| Measured bench runs of sign-off | 197 CPU-min, about 25 min on 8 cores and 99 min on 2 (psrr 5.5, loop 5.1, startup 39.1, startup_offset 37.6, startup_vddd 32.4, system 68.7, shifter 9.1), every corner run; SIGNOFF OPEN, 18 of 28 items passed | CI sign-off run of commit 8b9155b on a clean clone, ci_budget.py |
+| Whole CI (`.ci/run`, empty HOME, clean clone) | 31 minutes (171 CPU-min of user time), exit 0 | the same CI run |
+| Before the start-up ramps' maximum step | 228 CPU-min of bench runs and 40 minutes of CI with the slow_cold system run left out (commit 05892a0), 248 CPU-min and 41 minutes with it (commit 27551df); a start-up ramp took 3,588 to 4,844 time points and 7.5 to 11.5 min, a late-vddd ramp up to 6,025 | CI runs of those commits on a clean clone |
+| One system run | 16.9 min at tt (6,044 time points), 31.0 at slow_cold (12,703), 20.7 at fast_hot (7,657) in the CI run of commit 8b9155b; 15.6, 30.0 and 19.1 min under `signoff sim`; about 0.16 s a point; the level search about 1 minute | those runs, schematic |
 | Cost of one code event in the whole-circuit transient | about 1,000 to 2,000 time points, nearly all within 40 ns of the edge | the same runs |
+| One R0 step from 128 to 127 (every R0 bit), from the operating point at tt, tap 1025 | 1,330 time points after the edge with the bench's RC and buffers, 1,260 with the RC alone, 970 with 1 ns edges and neither, in two bursts about 8 and 28 ns after the edge: the shifters and trees, not the bench's buffers, hold the steps small | decks of the whole netlist from the system bench's parts, not committed, schematic |
 | 8:1 trees, first cut, not landed | system runs of 12.4, 25.4 and 15.2 min (tt, slow_cold, fast_hot) at about 0.117 s a point; in a later round 13.9, 26.1 and 16.9 min, and 153 CPU-min for the 30 runs that ended; startup_offset at slow_cold, -40 C oscillates and runs past its 25-minute bound | `signoff run` and `signoff sim` of copies (design failures, "8:1 tree levels, tried and not kept yet") |
 | System run before this configuration | 40 minutes at tt with trtol=1 alone: level search 5.1 (a transient), walk 34.9 (16,816 time points at 0.125 s) | a copy of commit e14c624 |
 | Main job (`make`, empty HOME, clean clone) | 65 minutes (63 CPU-min of user time), exit 0, every bench at tt in turn, at low priority beside the CI run for its first half | clean clone of commit f47b66b |
