@@ -452,13 +452,18 @@ Two copies of the deck ran to 30 us and started cleanly, with vref settling towa
 of 1.1087 V (about 4.9 minutes each): three devices instead of six in the start-up's always-on
 pull-down (about twice the release current), and 200 fF from the op-amp's tap input to ground (a
 probe of the loop's timing, not a repair). A copy with four devices still
-oscillated at 30 us (18,860 time points, 35 minutes).
+oscillated at 30 us (18,860 time points, 35 minutes). So did a copy whose kick falls slowly after the
+release (its inverter's nmos at 0.3 um by 20 um, 50 fF on the kick node; 11,828 points, 20
+minutes). In that copy the sense stayed released (run at 2.1 to 2.95 V) while the core had decayed to
+a = 0.12 to 0.25 V, so the kick did not come again for several microseconds. The suspect is the
+sense mirror's gate node: it must rise to turn the 16 um by 4 um pmos off, and only the diode's
+small current pulls it up. Its voltage was not saved.
 
-*Fix:* not yet. The binary trees stay. The cure belongs to the start-up: a release that waits for
-the op-amp to follow (for example the kick held for about a microsecond after the sense current
-passes its threshold) or a higher release current, judged with the 3-sigma op-amp, mirror and R1/R2
-mismatch in the adverse direction as the corners issue asks, and then a whole round on the 8:1
-trees, whose runs cost about a third less.
+*Fix:* not yet. The binary trees stay. The cure belongs to the start-up: a sense that follows the
+core down as fast as it follows it up, and a release that waits for the op-amp to follow, or a
+higher release current. Each is to be judged with the 3-sigma op-amp, mirror and R1/R2 mismatch in
+the adverse direction, as the corners issue asks, and then in a whole round on the 8:1 trees,
+whose runs cost about a third less.
 
 Second level-search point on the 8:1 trees
 ------------------------------------------
