@@ -58,7 +58,7 @@ reset
 * reset drops the save list, so the deck names again the only vector that it reads.
 save v(vref)
 * Steps up to 0.5 us: without a maximum step ngspice takes none longer than the 50 ns print
-* step, 2,400 points of a 120 us ramp, about half of the run where vref rests.
+* step, 3,400 points of this 170 us ramp, most of them where vref rests.
 tran 50n 170u 0 500n uic
 let end_us = time[length(time)-1]*1e6
 let err = abs(v(vref) - $final)/$final

@@ -445,7 +445,7 @@ ends, and the op-amp, whose output sat near 2.1 V while the core was off, holds 
 V above its working value) while the core decays over about 0.7 us back to a = 0.15 to 0.2 V; then
 the kick comes again. The period is about 1 us and it runs on past 22 us, with steps of about 2 ns
 throughout, which is why the run cannot end. On the binary trees the same case starts and settles
-(23.8 us). So the release comes on a transient of the kick, before the op-amp has left the state
+(24.3 us in the CI run of commit 8b9155b). So the release comes on a transient of the kick, before the op-amp has left the state
 that the 8 mV offset and the off core hold it in, and the trees only change how close that is.
 
 Two copies of the deck ran to 30 us and started cleanly, with vref settling towards its final value
