@@ -46,7 +46,7 @@ $(NETLIST): $(foreach cell,$(CELLS),spice/$(cell).spice)
 
 # TYPICAL BENCHES AND THEIR TABLE
 # Each bench at tt alone, one after the other. The table of each run is under build/signoff.
-TYPICAL_BENCHES := logic psrr loop startup startup_offset startup_vddd system
+TYPICAL_BENCHES := logic psrr loop startup startup_offset startup_powerdown startup_vddd system
 
 typical: build
 	@mkdir -p build

@@ -38,7 +38,7 @@ end of the table.
      - The controller walks the presented pair one R0 code at a time, with the tap moving by its share,
        one step every eight clocks.
      - Controller testbench (walk cases). The system bench prints ``largest_step_uv`` and
-       ``peak_excursion_uv``: 199 and 4321 uV at tt, 327 and 3094 uV at slow_cold, 82 and 4171 uV at fast_hot (``signoff sim``,
+       ``peak_excursion_uv``: 198 and 4322 uV at tt, 374 and 3046 uV at slow_cold, 82 and 4171 uV at fast_hot (``signoff sim``,
        schematic), so each step still overshoots by about 4 mV, which the next repair takes up.
    * - 4
      - npn collector-substrate leakage at 125 C was in no budget and invisible to a fit from 0, 27 and
@@ -112,8 +112,8 @@ end of the table.
    * - 14
      - Start-up was never run with the mismatch that makes the false state a trap (8 mV of tap above A).
      - serious
-     - The start-up releases only when Q2 carries about 0.8 uA, far above the 80 nA at which the false
-       state lets go.
+     - The start-up releases only when Q2 carries 0.8 to 2.2 uA (26 to 57 % of its working current),
+       far above the 80 nA at which the false state lets go.
      - Bench ``startup_offset`` (8 mV at the op-amp input in the adverse direction) at -40 and 125 C at
        every corner, judged by the project's row ``startup_adverse_offset``.
    * - 15
@@ -255,3 +255,10 @@ end of the table.
        step") it runs again at every corner. Its bound of 60 minutes is about twice that run, because
        three times would take the worst case of sign-off past 90 minutes.
      - The README's cost table and the system runs of ``signoff sim`` on copies with this bench.
+   * - 29
+     - After 20 us without vdd at slow_cold, kick and op-amp relaxed against each other, and vref
+       stayed near 0.6 V.
+     - serious
+     - A current-limited kick into the op-amp's first stage, with separate release and re-arm
+       thresholds.
+     - Bench ``startup_powerdown`` at every corner.

@@ -459,11 +459,8 @@ a = 0.12 to 0.25 V, so the kick did not come again for several microseconds. The
 sense mirror's gate node: it must rise to turn the 16 um by 4 um pmos off, and only the diode's
 small current pulls it up. Its voltage was not saved.
 
-*Fix:* not yet. The binary trees stay. The cure belongs to the start-up: a sense that follows the
-core down as fast as it follows it up, and a release that waits for the op-amp to follow, or a
-higher release current. Each is to be judged with the 3-sigma op-amp, mirror and R1/R2 mismatch in
-the adverse direction, as the corners issue asks, and then in a whole round on the 8:1 trees,
-whose runs cost about a third less.
+*Fix:* not yet. The binary trees stay. The start-up has since been rebuilt around the same cycle
+(next-but-one note, "Relaxation after a power-down"), and the 8:1 trees have not been run with it.
 
 Second level-search point on the 8:1 trees
 ------------------------------------------
@@ -481,3 +478,45 @@ start with every code line at its new value.
 takes the default pair from the node sets and then the second pair as one code step from it. The
 bench keeps this on the binary trees too. On the 8:1 netlist, with R0 code 126, this gave 1.20436, 1.19988 and 1.19825 V at the default pair (slow_cold, tt, fast_hot)
 and 1.20590, 1.20145 and 1.19986 V at R0 code 126, in about 50 s a deck.
+
+Relaxation after a power-down
+-----------------------------
+
+*Seen:* with vdd cut from the working state to 0 V in 1 us, held off for 20 us and ramped back in
+10 us (vddd held, the reset pair on the pins), vref did not come back at slow_cold. The
+startup_powerdown deck on a copy of commit e733a5c had not ended after 32 minutes at slow_cold,
+where the mended circuit's run takes 9 (``signoff sim``, schematic), and the same power-down
+after a 10 us ramp from zero had not ended after 94 minutes. On the core-loop copy described
+below, the old start-up kicked 22 times between 90 and 110 us, once every 0.89 us, while vref stayed
+between 0.58 and 0.67 V. Every start-up bench had ramped from the all-zero state only, where the
+same circuit happened to start.
+
+*Cause:* the kick was a switch that sank 35 to 70 uA from the mirror gates, against the op-amp's
+output stage. Each kick drove the core far past its working current, the sense released at once,
+and the op-amp, still driving the mirror off, let the core decay below the release current within
+a microsecond, so the kick came back. A kick on the mirror gates limited to about 2 uA, with
+separate release and re-arm thresholds, still relaxed for 12 us before it escaped (ss, 125 C,
+3.6 V, 100 ns supply rise, 8 mV of adverse offset). Its waveforms show why: each time the kick
+pulled the gates down, the Miller capacitor dragged the op-amp's first-stage output from 0.42 V to
+near 0 V, so at every release the op-amp drove the mirror off again. That was seen on a core-loop
+copy (core, op-amp, start-up, the R0 string with its eight shifters and detector, the output
+string as rsil resistors, the bench load), about 2 minutes a run.
+
+*Fix:* the kick feeds a limited current (0.8 to 2.4 uA) into the op-amp's first-stage output, so
+the op-amp's own output stage pulls the mirror gates down and its Miller capacitor carries the state
+across the release. The sense now has two pull-downs. While the kick is on both act, and it stops
+once Q2 carries 26 to 57 % of its working current; after that it returns only below 5 to 11 %, where
+the core is off. The sense mirror's output pmos is 4 um by 1 um instead of 16 um by 4 um, so pa
+follows the core down faster. On the core-loop copy, 28 runs started and then restarted after the
+power-down: every corner at -40 and 125 C with +8 mV, -8 mV, +8 mV and 200 fF on the op-amp's tap
+input, and +8 mV with a 100 ns rise, and the power-down alone at slow_cold and fast_hot. Each start
+took at most one kick, apart from a 10 ns blip inside one 100 ns rise.
+
+On the whole netlist (``signoff sim``, schematic) the power-down restart settles in 24.1 us (tt),
+25.4 us (slow_cold) and 29.5 us (fast_hot), and a copy of the startup deck with vdd and vddd rising
+in 100 ns at the reset pair (ss, 125 C, wcs) settles in 42.0 us at 3.0 V and 39.1 us at 3.6 V. Every
+other start-up, loop and system figure stayed within 0.6 us, 0.1 degree and 50 uV of its earlier
+value, and the supply current at tt fell by 0.14 uA. DC PSRR at fast_hot fell from 88.9 to 88.4 dB.
+The only new device on a node of the core loop is the kick pmos on the first-stage output, whose
+drain leaks 2 to 5 pA at 125 C, about 3 pA more per volt of supply at fast_hot; the shift was not
+traced further.

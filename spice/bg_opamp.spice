@@ -1,4 +1,4 @@
-.subckt bg_opamp vdd vss inn inp out ibias
+.subckt bg_opamp vdd vss inn inp out ibias o1
 
 * BIAS FROM THE CORE MIRROR LEG (2.3 uA)
 xm9 ibias ibias vss vss sg13_hv_nmos w=4u l=8u ; diode, gm/ID near 8

@@ -7,8 +7,8 @@ xbody vdd vddd vss vref r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 r0c6 r0c7 tc0 tc1 tc2 tc3 
 
 * ANALOG CORE
 xcore vdd vss pg a b f e2 vtop ibias bg_core
-xamp vdd vss a amp_inp amp_out ibias bg_opamp
-xstart vdd vss pg e2 vtop bg_startup
+xamp vdd vss a amp_inp amp_out ibias o1 bg_opamp
+xstart vdd vss o1 e2 vtop bg_startup
 
 * TRIM STRINGS
 xr0 b f tap rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs0b rs1b rs2b rs3b rs4b rs5b rs6b rs7b vss r0_string
