@@ -132,30 +132,28 @@ Every bench carries a `minutes` bound in signoff/lawseg.toml two to three times 
 run that hangs ends at its bound and sign-off ends in bounded time. `python3 ../shared/tools/ci_budget.py`
 prints the worst case, every run reaching its bound, and the measured minutes of the last sign-off run.
 The bench runs below are single-thread ngspice runs with KLU and ``trtol=1 chgtol=1e-16``, taken from
-the CI sign-off run of commit 8b9155b on a clean clone (eight runs side by side on 8 cores), schematic
-netlist; a run's time includes any wait for a free core. startup_powerdown's come from `signoff sim` runs
-with up to twelve runs sharing the 8 cores, which took the other start-up benches 1.3 to 1.8 times
-their CI times (startup 11.0, startup_offset 13.1 and startup_vddd 23.7 min at the slowest).
+the CI sign-off run of commit 1721515 on a clean clone (eight runs side by side on 8 cores), schematic
+netlist; a run's time includes any wait for a free core.
 
 | Bench | Runs in sign-off | Slowest run | Bound a run | Worst case |
 |---|---|---|---|---|
-| psrr | 3 | 2.1 min | 6 min | 18 CPU-min |
+| psrr | 3 | 1.7 min | 5 min | 15 CPU-min |
 | loop | 3 | 1.8 min | 5 min | 15 CPU-min |
-| startup | 6 | 8.5 min (every ramp to its end) | 22 min | 132 CPU-min |
-| startup_offset | 6 | 8.1 min (every ramp to its end) | 22 min | 132 CPU-min |
-| startup_powerdown | 3 | 9.2 min (slow_cold) | 20 min | 60 CPU-min |
-| startup_vddd | 3 | 13.0 min (both ramps to their end) | 35 min | 105 CPU-min |
-| system | 3 | 31.0 min (slow_cold, six home steps); 20.7 min at fast_hot and 16.9 at tt | 60 min, about twice the slowest run, since three times would take the worst case past 90 minutes | 180 CPU-min |
-| shifter | 6 | 1.7 min | 5 min | 30 CPU-min |
+| startup | 6 | 9.7 min (every ramp to its end) | 22 min | 132 CPU-min |
+| startup_offset | 6 | 10.8 min (every ramp to its end) | 22 min | 132 CPU-min |
+| startup_powerdown | 3 | 7.2 min (slow_cold) | 20 min | 60 CPU-min |
+| startup_vddd | 3 | 18.3 min (both ramps to their end) | 37 min | 111 CPU-min |
+| system | 3 | 39.6 min (slow_cold, six home steps); 25.0 min at fast_hot and 19.2 at tt | 60 min, 1.5 times the slowest run, since twice would take the worst case past 90 minutes | 180 CPU-min |
+| shifter | 6 | 2.2 min | 5 min | 30 CPU-min |
 | logic | 1 | 2 s | 1 min | 1 CPU-min |
 
 | Figure | Value | Source |
 |---|---|---|
-| Worst case of sign-off | 673 CPU-min, 84 min on 8 cores (336 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 197 CPU-min, about 25 min on 8 cores and 99 min on 2 (psrr 5.5, loop 5.1, startup 39.1, startup_offset 37.6, startup_vddd 32.4, system 68.7, shifter 9.1), every corner run; SIGNOFF OPEN, 18 of 28 items passed | CI sign-off run of commit 8b9155b on a clean clone, ci_budget.py |
-| Whole CI (`.ci/run`, empty HOME, clean clone) | 31 minutes (171 CPU-min of user time), exit 0 | the same CI run |
+| Worst case of sign-off | 676 CPU-min, 84 min on 8 cores (338 min on 2) | ci_budget.py on this configuration |
+| Measured bench runs of sign-off | 265 CPU-min, about 33 min on 8 cores and 132 min on 2 (psrr 5.1, loop 5.2, startup 44.3, startup_offset 49.4, startup_powerdown 19.9, startup_vddd 45.1, system 83.7, shifter 11.9), every corner run; SIGNOFF OPEN, 19 of 29 items passed. Each bench but psrr and loop took 1.1 to 1.4 times its time in the CI run of commit 8b9155b, the shifter bench (no start-up in it) too | CI sign-off run of commit 1721515 on a clean clone, ci_budget.py |
+| Whole CI (`.ci/run`, empty HOME, clean clone) | 41 minutes (264 CPU-min of user time), exit 0 | the same CI run |
 | Before the start-up ramps' maximum step | 228 CPU-min of bench runs and 40 minutes of CI with the slow_cold system run left out (commit 05892a0), 248 CPU-min and 41 minutes with it (commit 27551df); a start-up ramp took 3,588 to 4,844 time points and 7.5 to 11.5 min, a late-vddd ramp up to 6,025 | CI runs of those commits on a clean clone |
-| One system run | 16.9 min at tt (6,044 time points), 31.0 at slow_cold (12,703), 20.7 at fast_hot (7,657) in the CI run of commit 8b9155b; 15.6, 30.0 and 19.1 min under `signoff sim`; about 0.16 s a point; the level search about 1 minute | those runs, schematic |
+| One system run | 19.2 min at tt, 39.6 at slow_cold, 25.0 at fast_hot in the CI run of commit 1721515; 16.9 (6,044 time points), 31.0 (12,703) and 20.7 (7,657) in that of commit 8b9155b; about 0.16 s a point there; the level search about 1 minute | those runs, schematic |
 | Cost of one code event in the whole-circuit transient | about 1,000 to 2,000 time points, nearly all within 40 ns of the edge | the same runs |
 | One R0 step from 128 to 127 (every R0 bit), from the operating point at tt, tap 1025 | 1,330 time points after the edge with the bench's RC and buffers, 1,260 with the RC alone, 970 with 1 ns edges and neither, in two bursts about 8 and 28 ns after the edge: the shifters and trees, not the bench's buffers, hold the steps small | decks of the whole netlist from the system bench's parts, not committed, schematic |
 | 8:1 trees, first cut, not landed | system runs of 12.4, 25.4 and 15.2 min (tt, slow_cold, fast_hot) at about 0.117 s a point; in a later round 13.9, 26.1 and 16.9 min, and 153 CPU-min for the 30 runs that ended; startup_offset at slow_cold, -40 C oscillates and runs past its 25-minute bound | `signoff run` and `signoff sim` of copies (design failures, "8:1 tree levels, tried and not kept yet") |
