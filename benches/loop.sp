@@ -36,9 +36,12 @@ let vx1 = v(x)
 alter vinj ac=0
 alter iinj ac=1
 ac dec 20 1 1g
-* Middlebrook's general result from the two injections
+* Middlebrook's general result from the two injections. tv is the voltage returned at the driver over
+* the voltage at the load side of the break; ti is the current into the driver over the current into
+* the load, and i(vinj) flows from the driver into the break, hence its minus sign.
+* tests/test_loop_formula.py runs these lines on a loop whose return ratio is written down.
 let tv = -ac1.vd1/ac1.vx1
-let ti = i(vinj)/i(vret)
+let ti = -i(vinj)/i(vret)
 let loopgain = (tv*ti - 1)/(tv + ti + 2)
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)

@@ -262,3 +262,9 @@ end of the table.
      - A current-limited kick into the op-amp's first stage, with separate release and re-arm
        thresholds.
      - Bench ``startup_powerdown`` at every corner.
+   * - 30
+     - The loop bench's current ratio had its sign reversed, so its margins were about 10 degrees
+       high.
+     - moderate
+     - The ratio is the current into the driver over the current into the load.
+     - ``tests/test_loop_formula.py``; the loop bench at every corner.

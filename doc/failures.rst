@@ -151,8 +151,8 @@ detector's rising trip, 20 fF on the latch and buffer nodes, and force acting on
 only) met its own shifter rows at every corner: no wrong bit, rising trip 0.62 to 0.86 V. With it
 the whole-netlist operating point of the loop bench failed at slow_cold and fast_hot with the
 kit's default npn self-heating ('temperature limiting function received NaN'). With ``selft=0`` on
-Q1, Q2 and the start-up sense unit, or on Q1 alone, or on the sense unit alone, it solved (phase
-margin 91.4 and 87.6 deg, as before). With all three off, the 125 C start-up ramps at tt and
+Q1, Q2 and the start-up sense unit, or on Q1 alone, or on the sense unit alone, it solved, and
+the loop bench's margins there were as before. With all three off, the 125 C start-up ramps at tt and
 fast_hot ran to their end, but every vddd-late ramp stopped with 'timestep too small' at 55.6 to
 57.9 us, just as the detector released the shifters, at every corner. At tt it stopped at the same
 moment with each of the three single choices. The old per-shifter detectors give 64.8 us at tt and

@@ -64,7 +64,7 @@ extracted, and the model does not exist yet. Every run solves with KLU and the s
 | DC PSRR (psrr_dc_db) | at least 50 dB | 91.3 dB at tt, 91.2 dB at slow_cold, 88.4 dB at fast_hot | `signoff sim` of the psrr bench, schematic |
 | PSRR at 10 kHz (psrr_10k_db, stretch) | at least 40 dB | 22.9, 23.7 and 21.7 dB, missed | the same runs |
 | Output resistance (rout_kohm) | | 182, 170 and 204 kohm | the same runs |
-| Phase margin (pm_deg) | at least 50 deg | 88.0 deg at tt (unity gain at 647 kHz), 91.4 deg at slow_cold (762 kHz), 87.6 deg at fast_hot (512 kHz) | `signoff sim` of the loop bench, schematic |
+| Phase margin (pm_deg) | at least 50 deg | 77.8 deg at tt (unity gain at 749 kHz), 81.4 deg at slow_cold (887 kHz), 76.8 deg at fast_hot (593 kHz) | `signoff sim` of the loop bench, schematic |
 | DC loop gain (dc_gain_db) | at least 60 dB, or the deck prints no margin | 106.0, 108.1 and 99.5 dB | the same runs |
 | Mirror headroom (mirror_headroom_mv) | at least 100 mV | 435 mV at tt, 406 mV at slow_cold, 479 mV at fast_hot, each in the output leg's mirror device | `signoff sim` of the psrr bench, schematic |
 | Start-up sense npn VCE (sense_vce_v) | at most 1.0 V | 0.74 V at tt, 0.66 V at slow_cold, 0.83 V at fast_hot | the same runs |
@@ -107,8 +107,8 @@ table of each run under build/signoff and a copy of the output in build/typical.
 
     make
 
-The tests (the trim procedure's pytest cases, the controller's Icarus benches and the d_cosim smoke
-run) are:
+The tests (the trim procedure's pytest cases, the loop bench's probe and formula on a loop whose
+return ratio is written down, the controller's Icarus benches and the d_cosim smoke run) are:
 
     make test
 
