@@ -268,3 +268,9 @@ end of the table.
      - moderate
      - The ratio is the current into the driver over the current into the load.
      - ``tests/test_loop_formula.py``; the loop bench at every corner.
+   * - 31
+     - The README gave 170 to 204 kohm at vref as general, though 125 C with typical or slow
+       resistors gives 244 to 261 kohm.
+     - minor
+     - The README says where each figure holds.
+     - The psrr bench at those points, once.

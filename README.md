@@ -41,15 +41,20 @@ controller presents the pair of the interval that the chip's temperature code po
 | vdd | supply | 3.0 to 3.6 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters' input side |
 | vss | ground | 0 V | |
-| vref | output | 1.200 V after trim | unbuffered tap of the R3/R4 string, 170 to 204 kohm source resistance (R4 and the tree), 11.6 pF of cmim inside the macro (at least 10 pF at every corner) |
+| vref | output | 1.200 V after trim | unbuffered tap of the R3/R4 string, 170 to 204 kohm source resistance (R4 and the tree) at the tt, slow_cold and fast_hot corners, higher at 125 C with typical or slow resistors (244 kohm at tt, 125 C, 261 kohm at ss, 3.6 V, wcs, 125 C), 11.6 pF of cmim inside the macro (at least 10 pF at every corner) |
 | r0_code[7:0] | input | vddd logic | R0 tap, 128 is the design value |
 | tap_code[10:0] | input | vddd logic | output tap, 1024 is the design value |
 
-vref takes gate loads only, at most 0.5 nA in total at 125 C, because each nA moves it by about
-0.2 mV. The source resistance is the psrr bench's rout_kohm: 182 kohm at tt, 170 kohm at slow_cold
-and 204 kohm at fast_hot (schematic). The benches load it with the input pair of a regulator error amplifier (one sg13_hv nmos
-gate of 10 um by 2 um) and 1 pF of wiring, and every start-up figure below holds for that load. More
-capacitance slows the output's own settling by about 180 kohm times the added capacitance. While
+vref takes gate loads only, at most 0.5 nA in total at 125 C, because each nA of load moves it by
+the source resistance times 1 nA. That resistance is the psrr bench's rout_kohm: 182 kohm at tt, 170
+kohm at slow_cold and 204 kohm at fast_hot (`signoff sim`, schematic), so about 0.2 mV a nA at those
+three corners. It rises with temperature, which fast_hot (ff devices, bcs resistors) does not show:
+244 kohm at tt, 125 C and 261 kohm at ss, 3.6 V, wcs passives and HBT, 125 C (`signoff sim` of the
+psrr bench at those two points, once, not in sign-off, schematic), so about 0.26 mV a nA there. The
+benches load vref with the input pair of a regulator error amplifier (one sg13_hv nmos gate of 10 um
+by 2 um) and 1 pF of wiring, and every start-up figure below holds for that load. More capacitance
+slows the output's own settling by about the source resistance times the added capacitance: 170 to
+204 kohm times it at the three corners, 244 to 261 kohm times it at those two points at 125 C. While
 vddd is below the detector's trip, the shifters present the default pair (128, 1024).
 
 ## Results
@@ -83,7 +88,7 @@ extracted, and the model does not exist yet. Every run solves with KLU and the s
 | Segment controller bench | 0 failures, 0 unknowns after reset | 0 and 0 (25,111 checks) | `signoff sim` of the logic bench, Icarus |
 | vref after the controller's walk (system.vref_v), 27 C | 1.199 to 1.201 V | 1.199927 V at tt, 1.200020 V at fast_hot, 1.199914 V at slow_cold | `signoff sim` of the system bench, schematic |
 | Supply current (system.idd_ua), tt | at most 80 uA | 49.746 uA | the same tt run |
-| Walk of one interval change (walk_steps, largest_step_uv, peak_excursion_uv) | | 2 steps; largest step 198 uV (tt), 374 uV (slow_cold) and 82 uV (fast_hot); peak excursion 4.32, 3.05 and 4.17 mV | the same runs |
+| One-code walk between R0 codes 128 and 127 and back (walk_steps, largest_step_uv, peak_excursion_uv); an interval change of a trimmed table takes one step for each R0 code between its two pairs | | 2 steps; largest step 198 uV (tt), 374 uV (slow_cold) and 82 uV (fast_hot); peak excursion 4.32, 3.05 and 4.17 mV | the same runs |
 | Trim | | see the pending list | |
 
 The sign-off run's own table (all corners) is in build/signoff/lawseg/ after `.ci/run`, and each
