@@ -160,13 +160,15 @@ startup_offset 11.5, startup_powerdown 8.4, startup_vddd 18.5, system 45.2 (slow
 bench's formula, was slower again: psrr 2.6, loop 2.5, startup 12.4, startup_offset 12.1,
 startup_powerdown 9.3, startup_vddd 22.3, system 49.2 (slow_cold), 31.0 (fast_hot) and 24.1 (tt),
 shifter 2.8 min; against it the system bound is 1.2 times and the startup_vddd bound 1.7 times the
-slowest run.
+slowest run. The CI run of commit f2c2a99, a change of README words only, was faster again: psrr 2.2,
+loop 2.3, startup 11.4, startup_offset 10.3, startup_powerdown 7.6, startup_vddd 19.0, system 43.3
+(slow_cold), 27.1 (fast_hot) and 22.0 (tt), shifter 2.6 min.
 
 | Figure | Value | Source |
 |---|---|---|
 | Worst case of sign-off | 676 CPU-min, 84 min on 8 cores (338 min on 2) | ci_budget.py on this configuration |
-| Measured bench runs of sign-off | 265 CPU-min, about 33 min on 8 cores and 132 min on 2 (psrr 5.1, loop 5.2, startup 44.3, startup_offset 49.4, startup_powerdown 19.9, startup_vddd 45.1, system 83.7, shifter 11.9), every corner run; SIGNOFF OPEN, 19 of 29 items passed. Each bench but psrr and loop took 1.1 to 1.4 times its time in the CI run of commit 8b9155b, the shifter bench (no start-up in it) too. The CI run of commit 6d5dc6c took 302 CPU-min (about 38 min on 8 cores), that of commit 24205a6 330 CPU-min (about 41 min on 8 cores), both over the 300 CPU-min budget | CI sign-off runs of commits 1721515, 6d5dc6c and 24205a6 on a clean clone, ci_budget.py |
-| Whole CI (`.ci/run`, empty HOME, clean clone) | 41 minutes (264 CPU-min of user time), exit 0, for commit 1721515; 45.5 minutes (300 CPU-min of user time), exit 0, for commit 6d5dc6c, and 50 minutes (user time not taken), exit 0, for commit 24205a6, both over the 45-minute budget; the slow_cold system run alone took 49.2 minutes of the last | the same CI runs |
+| Measured bench runs of sign-off | 265 CPU-min, about 33 min on 8 cores and 132 min on 2 (psrr 5.1, loop 5.2, startup 44.3, startup_offset 49.4, startup_powerdown 19.9, startup_vddd 45.1, system 83.7, shifter 11.9), every corner run; SIGNOFF OPEN, 19 of 29 items passed. Each bench but psrr and loop took 1.1 to 1.4 times its time in the CI run of commit 8b9155b, the shifter bench (no start-up in it) too. The CI run of commit 6d5dc6c took 302 CPU-min (about 38 min on 8 cores), that of commit 24205a6 330 CPU-min (about 41 min on 8 cores), both over the 300 CPU-min budget, and that of commit f2c2a99 288 CPU-min (about 36 min on 8 cores) | CI sign-off runs of commits 1721515, 6d5dc6c, 24205a6 and f2c2a99 on a clean clone, ci_budget.py |
+| Whole CI (`.ci/run`, empty HOME, clean clone) | 41 minutes (264 CPU-min of user time), exit 0, for commit 1721515; 45.5 minutes (300 CPU-min of user time), exit 0, for commit 6d5dc6c, and 50 minutes (user time not taken), exit 0, for commit 24205a6, both over the 45-minute budget, the slow_cold system run alone taking 49.2 minutes of the last; 43 minutes (user time not taken), exit 0, for commit f2c2a99, with 43.3 minutes of slow_cold system run | the same CI runs |
 | Before the start-up ramps' maximum step | 228 CPU-min of bench runs and 40 minutes of CI with the slow_cold system run left out (commit 05892a0), 248 CPU-min and 41 minutes with it (commit 27551df); a start-up ramp took 3,588 to 4,844 time points and 7.5 to 11.5 min, a late-vddd ramp up to 6,025 | CI runs of those commits on a clean clone |
 | One system run | 19.2 min at tt, 39.6 at slow_cold, 25.0 at fast_hot in the CI run of commit 1721515; 16.9 (6,044 time points), 31.0 (12,703) and 20.7 (7,657) in that of commit 8b9155b; about 0.16 s a point there; the level search about 1 minute | those runs, schematic |
 | Cost of one code event in the whole-circuit transient | about 1,000 to 2,000 time points, nearly all within 40 ns of the edge | the same runs |
