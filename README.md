@@ -160,8 +160,8 @@ startup_offset 11.5, startup_powerdown 8.4, startup_vddd 18.5, system 45.2 (slow
 bench's formula, was slower again: psrr 2.6, loop 2.5, startup 12.4, startup_offset 12.1,
 startup_powerdown 9.3, startup_vddd 22.3, system 49.2 (slow_cold), 31.0 (fast_hot) and 24.1 (tt),
 shifter 2.8 min; against it the system bound is 1.2 times and the startup_vddd bound 1.7 times the
-slowest run. The CI run of commit f2c2a99, a change of README words only, was faster again: psrr 2.2,
-loop 2.3, startup 11.4, startup_offset 10.3, startup_powerdown 7.6, startup_vddd 19.0, system 43.3
+slowest run. The CI run of commit f2c2a99, a change of documents only, was faster: psrr 2.2, loop
+2.3, startup 11.4, startup_offset 10.3, startup_powerdown 7.6, startup_vddd 19.0, system 43.3
 (slow_cold), 27.1 (fast_hot) and 22.0 (tt), shifter 2.6 min.
 
 | Figure | Value | Source |
