@@ -175,7 +175,7 @@ slowest run. The CI run of commit f2c2a99, a change of documents only, was faste
 | One R0 step from 128 to 127 (every R0 bit), from the operating point at tt, tap 1025 | 1,330 time points after the edge with the bench's RC and buffers, 1,260 with the RC alone, 970 with 1 ns edges and neither, in two bursts about 8 and 28 ns after the edge: the shifters and trees, not the bench's buffers, hold the steps small | decks of the whole netlist from the system bench's parts, not committed, schematic |
 | 8:1 trees, first cut, not landed | system runs of 12.4, 25.4 and 15.2 min (tt, slow_cold, fast_hot) at about 0.117 s a point; in a later round 13.9, 26.1 and 16.9 min, and 153 CPU-min for the 30 runs that ended; startup_offset at slow_cold, -40 C oscillates and runs past its 25-minute bound | `signoff run` and `signoff sim` of copies (design failures, "8:1 tree levels, tried and not kept yet") |
 | System run before this configuration | 40 minutes at tt with trtol=1 alone: level search 5.1 (a transient), walk 34.9 (16,816 time points at 0.125 s) | a copy of commit e14c624 |
-| Main job (`make`, empty HOME, clean clone) | 64 minutes (user time not taken), exit 0, every bench of its list at tt in turn (logic, psrr, loop, startup, startup_offset, startup_powerdown, startup_vddd, system), alone on the machine; 40 minutes (48 CPU-min of user time) for commit f6c6d57, before startup_powerdown joined the list | clean clones of commits 28bf74d and f6c6d57 |
+| Main job (`make`, empty HOME, clean clone) | 79 minutes (93 CPU-min of user time) for commit 80acfcd and 64 minutes (user time not taken) for commit 28bf74d, each exit 0, every bench of its list at tt in turn (logic, psrr, loop, startup, startup_offset, startup_powerdown, startup_vddd, system), alone on the machine; 40 minutes (48 CPU-min of user time) for commit f6c6d57, before startup_powerdown joined the list | clean clones of commits 80acfcd, 28bf74d and f6c6d57 |
 | psrr bench at tt without KLU, reltol 1e-6 | 5.3 min, the same three figures | earlier `signoff sim` |
 | Cold DC operating point of the whole netlist, tt, 27 C | about 20 s with KLU (595 iterations), 44 s without | `op` deck, schematic |
 | One further point inside one `dc` command | about 4.5 iterations for a temperature step, 40 for a one-bit code step | `dc` sweep, tt |
